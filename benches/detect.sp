@@ -31,13 +31,18 @@ ikickq qp qn pulse(0 100u 40.1n 0.1n 0.1n 0.5n 1)
 rdampi ip in {rdamp}
 rdampq qp qn {rdamp}
 
+* INTEGRATION
+* Trapezoidal at a 10 ps step, as in the quad testbench. The idle run has
+* nothing at the carrier and takes 50 ps.
+.option method=trap klu
+
 .control
 save v(vdd) v(det) v(xcore.hold) v(xcore.repl)
 + @m.xcore.xdetector.xmsh.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xdetector.xmsh.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xcore.xdetector.xmsr.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xdetector.xmsr.msky130_fd_pr__nfet_01v8[vdsat]
 
 * RUNNING CORE
-tran 5p 500n
+tran 10p 500n
 let half = v(vdd)[0]/2
 let tend = time[length(time)-1]
 
@@ -82,7 +87,7 @@ end
 * after DET_EN are ignored, as in the sequencer.
 alterparam rdamp=30
 reset
-tran 5p 400n
+tran 50p 400n
 let half = v(vdd)[0]/2
 let tend = time[length(time)-1]
 let detmax = -1

@@ -7,6 +7,8 @@ Intaq phase noise at 1 MHz offset, a Leeson estimate from .noise
 .include benches/surroundings.spice
 .include spice/intaq.spice
 .include benches/running_core.spice
+* ngspice's .noise does not run with KLU
+.option sparse
 
 * Test current across the I tank, so that the input-referred noise of .noise
 * is the equivalent noise current of the tank in A/rtHz.

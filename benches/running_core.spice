@@ -31,3 +31,9 @@ xcore vdd 0 ibias ref enable code0 code1 code2 vtune ip in qp qn clk bias_en det
 * period after starts the wanted sense.
 ikick_i in ip pulse(0 {kick} {kick_i_at} 10p 10p 30p 1)
 ikick_q qn qp pulse(0 {kick} {kick_q_at} 10p 10p 30p 1)
+
+* INTEGRATION
+* No clock edge reaches the core here, so trapezoidal integration with KLU
+* replaces the configuration's Gear. At a 10 ps step it gives the frequency of
+* a 2.5 ps Gear run within 0.11%, as Gear does at 5 ps, in half the time.
+.option method=trap klu

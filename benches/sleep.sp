@@ -34,9 +34,10 @@ xb vdd_b 0 ibias_b b_ref b_enable b_rst_n b_code0 b_code1 b_code2 vtune_b b_ip b
 + b_ready b_timeout intaq
 
 * STARTS
-* The high start is 1.7 V, the lowest supply, at every corner.
+* The high start is 1.7 V, the lowest supply, at every corner. Nets inside the
+* drawn qvco carry their extracted names (xbanki_a0 for xbanki.a0).
 .ic v(xa.xcore.taili)=0 v(xa.xcore.tailq)=0 v(xa.xcore.vbn)=0 v(xa.xcore.vbp)=0 v(xa.xcore.nb)=0
-+ v(xa.xcore.hold)=0 v(xa.xcore.repl)=0 v(xa.det)=0 v(xa.xcore.strobe)=0 v(xa.clk)=0
++ v(xa.xcore.hold)=0 v(xa.xcore.repl)=0 v(xa.det)=0 v(xa.xcore.strobe)=0 v(xa.clk)=0 v(xa.xcore.refg)=0 v(xa.xcore.endly)=0
 + v(xa.bias_en)=0 v(xa.det_en)=0 v(xa.xcore.xbias.enb)=0 v(xa.xcore.xbias.tg)=0
 + v(xa.xcore.xbias.nx)=0 v(xa.xcore.xbias.pg)=0 v(xa.xcore.xdetector.enb)=0
 + v(xa.xcore.xdetector.nbd)=0 v(xa.xcore.xdetector.pgd)=0 v(xa.xcore.xdetector.vgr)=0
@@ -46,22 +47,23 @@ xb vdd_b 0 ibias_b b_ref b_enable b_rst_n b_code0 b_code1 b_code2 vtune_b b_ip b
 + v(xa.xcore.xcomparator.tail)=0 v(xa.xcore.xcomparator.x1)=0 v(xa.xcore.xcomparator.x2)=0
 + v(xa.xcore.xcomparator.d1)=0 v(xa.xcore.xcomparator.d2)=0 v(xa.xcore.xcomparator.qa)=0
 + v(xa.xcore.xcomparator.qb)=0 v(xa.xcore.xcomparator.detb)=0 v(xa.xcore.xcomparator.ba)=0
-+ v(xa.xcore.xqvco.bnip)=0 v(xa.xcore.xqvco.bnin)=0 v(xa.xcore.xqvco.bpip)=0
-+ v(xa.xcore.xqvco.bpin)=0 v(xa.xcore.xqvco.bnqp)=0 v(xa.xcore.xqvco.bnqn)=0
-+ v(xa.xcore.xqvco.bpqp)=0 v(xa.xcore.xqvco.bpqn)=0 v(xa.xcore.xqvco.knip)=0
++ v(xa.xcore.bnip)=0 v(xa.xcore.bnin)=0 v(xa.xcore.bpip)=0
++ v(xa.xcore.bpin)=0 v(xa.xcore.bnqp)=0 v(xa.xcore.bnqn)=0
++ v(xa.xcore.bpqp)=0 v(xa.xcore.bpqn)=0 v(xa.xcore.xqvco.knip)=0
 + v(xa.xcore.xqvco.kpip)=0 v(xa.xcore.xqvco.knin)=0 v(xa.xcore.xqvco.kpin)=0
 + v(xa.xcore.xqvco.knqp)=0 v(xa.xcore.xqvco.kpqp)=0 v(xa.xcore.xqvco.knqn)=0
-+ v(xa.xcore.xqvco.kpqn)=0 v(xa.xcore.xqvco.xbanki.a0)=0 v(xa.xcore.xqvco.xbanki.b0)=0
-+ v(xa.xcore.xqvco.xbanki.a1)=0 v(xa.xcore.xqvco.xbanki.b1)=0 v(xa.xcore.xqvco.xbanki.a2)=0
-+ v(xa.xcore.xqvco.xbanki.b2)=0 v(xa.xcore.xqvco.xbanki.codeb0)=0 v(xa.xcore.xqvco.xbanki.codeb1)=0
-+ v(xa.xcore.xqvco.xbanki.codeb2)=0 v(xa.xcore.xqvco.xbankq.a0)=0 v(xa.xcore.xqvco.xbankq.b0)=0
-+ v(xa.xcore.xqvco.xbankq.a1)=0 v(xa.xcore.xqvco.xbankq.b1)=0 v(xa.xcore.xqvco.xbankq.a2)=0
-+ v(xa.xcore.xqvco.xbankq.b2)=0 v(xa.xcore.xqvco.xbankq.codeb0)=0 v(xa.xcore.xqvco.xbankq.codeb1)=0
-+ v(xa.xcore.xqvco.xbankq.codeb2)=0 v(a_ip)=0 v(a_in)=0 v(a_qp)=0 v(a_qn)=0 v(a_ready)=0
++ v(xa.xcore.xqvco.kpqn)=0 v(xa.xcore.xqvco.xbanki_a0)=0 v(xa.xcore.xqvco.xbanki_b0)=0
++ v(xa.xcore.xqvco.xbanki_a1)=0 v(xa.xcore.xqvco.xbanki_b1)=0 v(xa.xcore.xqvco.xbanki_a2)=0
++ v(xa.xcore.xqvco.xbanki_b2)=0 v(xa.xcore.xqvco.xbanki_codeb0)=0 v(xa.xcore.xqvco.xbanki_codeb1)=0
++ v(xa.xcore.xqvco.xbanki_codeb2)=0 v(xa.xcore.xqvco.xbankq_a0)=0 v(xa.xcore.xqvco.xbankq_b0)=0
++ v(xa.xcore.xqvco.xbankq_a1)=0 v(xa.xcore.xqvco.xbankq_b1)=0 v(xa.xcore.xqvco.xbankq_a2)=0
++ v(xa.xcore.xqvco.xbankq_b2)=0 v(xa.xcore.xqvco.xbankq_codeb0)=0 v(xa.xcore.xqvco.xbankq_codeb1)=0
++ v(xa.xcore.xqvco.xbankq_codeb2)=0 v(a_ip)=0 v(a_in)=0 v(a_qp)=0 v(a_qn)=0 v(a_ready)=0
 + v(a_timeout)=0
 .ic v(xb.xcore.taili)=1.7 v(xb.xcore.tailq)=1.7 v(xb.xcore.vbn)=1.7 v(xb.xcore.vbp)=1.7
 + v(xb.xcore.nb)=1.7 v(xb.xcore.hold)=1.7 v(xb.xcore.repl)=1.7 v(xb.det)=1.7
-+ v(xb.xcore.strobe)=1.7 v(xb.clk)=1.7 v(xb.bias_en)=1.7 v(xb.det_en)=1.7
++ v(xb.xcore.strobe)=1.7 v(xb.clk)=1.7 v(xb.xcore.refg)=1.7 v(xb.xcore.endly)=1.7
++ v(xb.bias_en)=1.7 v(xb.det_en)=1.7
 + v(xb.xcore.xbias.enb)=1.7 v(xb.xcore.xbias.tg)=1.7 v(xb.xcore.xbias.nx)=1.7
 + v(xb.xcore.xbias.pg)=1.7 v(xb.xcore.xdetector.enb)=1.7 v(xb.xcore.xdetector.nbd)=1.7
 + v(xb.xcore.xdetector.pgd)=1.7 v(xb.xcore.xdetector.vgr)=1.7 v(xb.xcore.xdetector.vg)=1.7
@@ -71,21 +73,21 @@ xb vdd_b 0 ibias_b b_ref b_enable b_rst_n b_code0 b_code1 b_code2 vtune_b b_ip b
 + v(xb.xcore.xcomparator.tail)=1.7 v(xb.xcore.xcomparator.x1)=1.7
 + v(xb.xcore.xcomparator.x2)=1.7 v(xb.xcore.xcomparator.d1)=1.7 v(xb.xcore.xcomparator.d2)=1.7
 + v(xb.xcore.xcomparator.qa)=1.7 v(xb.xcore.xcomparator.qb)=1.7
-+ v(xb.xcore.xcomparator.detb)=1.7 v(xb.xcore.xcomparator.ba)=1.7 v(xb.xcore.xqvco.bnip)=1.7
-+ v(xb.xcore.xqvco.bnin)=1.7 v(xb.xcore.xqvco.bpip)=1.7 v(xb.xcore.xqvco.bpin)=1.7
-+ v(xb.xcore.xqvco.bnqp)=1.7 v(xb.xcore.xqvco.bnqn)=1.7 v(xb.xcore.xqvco.bpqp)=1.7
-+ v(xb.xcore.xqvco.bpqn)=1.7 v(xb.xcore.xqvco.knip)=1.7 v(xb.xcore.xqvco.kpip)=1.7
++ v(xb.xcore.xcomparator.detb)=1.7 v(xb.xcore.xcomparator.ba)=1.7 v(xb.xcore.bnip)=1.7
++ v(xb.xcore.bnin)=1.7 v(xb.xcore.bpip)=1.7 v(xb.xcore.bpin)=1.7
++ v(xb.xcore.bnqp)=1.7 v(xb.xcore.bnqn)=1.7 v(xb.xcore.bpqp)=1.7
++ v(xb.xcore.bpqn)=1.7 v(xb.xcore.xqvco.knip)=1.7 v(xb.xcore.xqvco.kpip)=1.7
 + v(xb.xcore.xqvco.knin)=1.7 v(xb.xcore.xqvco.kpin)=1.7 v(xb.xcore.xqvco.knqp)=1.7
 + v(xb.xcore.xqvco.kpqp)=1.7 v(xb.xcore.xqvco.knqn)=1.7 v(xb.xcore.xqvco.kpqn)=1.7
-+ v(xb.xcore.xqvco.xbanki.a0)=1.7 v(xb.xcore.xqvco.xbanki.b0)=1.7
-+ v(xb.xcore.xqvco.xbanki.a1)=1.7 v(xb.xcore.xqvco.xbanki.b1)=1.7
-+ v(xb.xcore.xqvco.xbanki.a2)=1.7 v(xb.xcore.xqvco.xbanki.b2)=1.7
-+ v(xb.xcore.xqvco.xbanki.codeb0)=1.7 v(xb.xcore.xqvco.xbanki.codeb1)=1.7
-+ v(xb.xcore.xqvco.xbanki.codeb2)=1.7 v(xb.xcore.xqvco.xbankq.a0)=1.7
-+ v(xb.xcore.xqvco.xbankq.b0)=1.7 v(xb.xcore.xqvco.xbankq.a1)=1.7
-+ v(xb.xcore.xqvco.xbankq.b1)=1.7 v(xb.xcore.xqvco.xbankq.a2)=1.7
-+ v(xb.xcore.xqvco.xbankq.b2)=1.7 v(xb.xcore.xqvco.xbankq.codeb0)=1.7
-+ v(xb.xcore.xqvco.xbankq.codeb1)=1.7 v(xb.xcore.xqvco.xbankq.codeb2)=1.7 v(b_ip)=1.7
++ v(xb.xcore.xqvco.xbanki_a0)=1.7 v(xb.xcore.xqvco.xbanki_b0)=1.7
++ v(xb.xcore.xqvco.xbanki_a1)=1.7 v(xb.xcore.xqvco.xbanki_b1)=1.7
++ v(xb.xcore.xqvco.xbanki_a2)=1.7 v(xb.xcore.xqvco.xbanki_b2)=1.7
++ v(xb.xcore.xqvco.xbanki_codeb0)=1.7 v(xb.xcore.xqvco.xbanki_codeb1)=1.7
++ v(xb.xcore.xqvco.xbanki_codeb2)=1.7 v(xb.xcore.xqvco.xbankq_a0)=1.7
++ v(xb.xcore.xqvco.xbankq_b0)=1.7 v(xb.xcore.xqvco.xbankq_a1)=1.7
++ v(xb.xcore.xqvco.xbankq_b1)=1.7 v(xb.xcore.xqvco.xbankq_a2)=1.7
++ v(xb.xcore.xqvco.xbankq_b2)=1.7 v(xb.xcore.xqvco.xbankq_codeb0)=1.7
++ v(xb.xcore.xqvco.xbankq_codeb1)=1.7 v(xb.xcore.xqvco.xbankq_codeb2)=1.7 v(b_ip)=1.7
 + v(b_in)=1.7 v(b_qp)=1.7 v(b_qn)=1.7 v(b_ready)=1.7 v(b_timeout)=1.7
 
 .control
@@ -106,7 +108,7 @@ echo "idd_pd_na = $&idd_pd_na"
 let last = length(time) - 1
 let floating_nodes = 0
 let worst = 0
-foreach node xcore.taili xcore.tailq xcore.vbn xcore.vbp xcore.nb xcore.hold xcore.repl det xcore.strobe clk bias_en det_en xcore.xbias.enb xcore.xbias.tg xcore.xbias.nx xcore.xbias.pg xcore.xdetector.enb xcore.xdetector.nbd xcore.xdetector.pgd xcore.xdetector.vgr xcore.xdetector.vg xcore.xdetector.ns xcore.xdetector.gip xcore.xdetector.gin xcore.xdetector.gqp xcore.xdetector.gqn xcore.xdetector.gr xcore.xcomparator.enb xcore.xcomparator.ckb xcore.xcomparator.tail xcore.xcomparator.x1 xcore.xcomparator.x2 xcore.xcomparator.d1 xcore.xcomparator.d2 xcore.xcomparator.qa xcore.xcomparator.qb xcore.xcomparator.detb xcore.xcomparator.ba xcore.xqvco.bnip xcore.xqvco.bnin xcore.xqvco.bpip xcore.xqvco.bpin xcore.xqvco.bnqp xcore.xqvco.bnqn xcore.xqvco.bpqp xcore.xqvco.bpqn xcore.xqvco.knip xcore.xqvco.kpip xcore.xqvco.knin xcore.xqvco.kpin xcore.xqvco.knqp xcore.xqvco.kpqp xcore.xqvco.knqn xcore.xqvco.kpqn xcore.xqvco.xbanki.a0 xcore.xqvco.xbanki.b0 xcore.xqvco.xbanki.a1 xcore.xqvco.xbanki.b1 xcore.xqvco.xbanki.a2 xcore.xqvco.xbanki.b2 xcore.xqvco.xbanki.codeb0 xcore.xqvco.xbanki.codeb1 xcore.xqvco.xbanki.codeb2 xcore.xqvco.xbankq.a0 xcore.xqvco.xbankq.b0 xcore.xqvco.xbankq.a1 xcore.xqvco.xbankq.b1 xcore.xqvco.xbankq.a2 xcore.xqvco.xbankq.b2 xcore.xqvco.xbankq.codeb0 xcore.xqvco.xbankq.codeb1 xcore.xqvco.xbankq.codeb2
+foreach node xcore.taili xcore.tailq xcore.vbn xcore.vbp xcore.nb xcore.hold xcore.repl det xcore.strobe clk xcore.refg xcore.endly bias_en det_en xcore.xbias.enb xcore.xbias.tg xcore.xbias.nx xcore.xbias.pg xcore.xdetector.enb xcore.xdetector.nbd xcore.xdetector.pgd xcore.xdetector.vgr xcore.xdetector.vg xcore.xdetector.ns xcore.xdetector.gip xcore.xdetector.gin xcore.xdetector.gqp xcore.xdetector.gqn xcore.xdetector.gr xcore.xcomparator.enb xcore.xcomparator.ckb xcore.xcomparator.tail xcore.xcomparator.x1 xcore.xcomparator.x2 xcore.xcomparator.d1 xcore.xcomparator.d2 xcore.xcomparator.qa xcore.xcomparator.qb xcore.xcomparator.detb xcore.xcomparator.ba xcore.bnip xcore.bnin xcore.bpip xcore.bpin xcore.bnqp xcore.bnqn xcore.bpqp xcore.bpqn xcore.xqvco.knip xcore.xqvco.kpip xcore.xqvco.knin xcore.xqvco.kpin xcore.xqvco.knqp xcore.xqvco.kpqp xcore.xqvco.knqn xcore.xqvco.kpqn xcore.xqvco.xbanki_a0 xcore.xqvco.xbanki_b0 xcore.xqvco.xbanki_a1 xcore.xqvco.xbanki_b1 xcore.xqvco.xbanki_a2 xcore.xqvco.xbanki_b2 xcore.xqvco.xbanki_codeb0 xcore.xqvco.xbanki_codeb1 xcore.xqvco.xbanki_codeb2 xcore.xqvco.xbankq_a0 xcore.xqvco.xbankq_b0 xcore.xqvco.xbankq_a1 xcore.xqvco.xbankq_b1 xcore.xqvco.xbankq_a2 xcore.xqvco.xbankq_b2 xcore.xqvco.xbankq_codeb0 xcore.xqvco.xbankq_codeb1 xcore.xqvco.xbankq_codeb2
   let difference = abs(v(xa.$node)[last] - v(xb.$node)[last])
   if difference > worst
     let worst = difference

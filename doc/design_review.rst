@@ -143,3 +143,114 @@ Cases from a second review
        end in TIMEOUT without READY (wake.function), and the detect bench's
        decision_idle row
      - covered
+
+Cases from the review of the first cut
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 24 8
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - 13
+     - The quad testbench kicked every code toward the wanted sense, so
+       sense_mismatch read 0 in every sample and could not fail. Kicked toward
+       the wrong sense, code 2 still lagged by 129 degrees after 52 ns at tt,
+       so no fixed window tells a slow recovery from a held wrong sense.
+     - Each code and tuning point gets a second, 14 ns run started about 30
+       degrees off the wrong sense. It counts as wrong sense unless the lag
+       moves away from 270 degrees at 1 deg/ns or faster after the first 3 ns.
+       The quadrature error comes from the settled wanted-sense run.
+     - quad and tune testbenches (rows sense and sense_mismatch), departure
+       tests in ``tests/test_lo_measure.py``
+     - covered: @@R13
+   * - 14
+     - READY follows amplitude alone, and a start in the wrong sense decays
+       slowly, so a wake-up could raise READY with Q leading I.
+     - None needed in the circuit. The wake_sense testbench drives the wrong
+       mode into both tanks from BIAS_EN until 4 ns after the loop gain
+       passes 1 (found by a kick train in a first pass), then lets the
+       sequencer run to READY. A second wake-up starts from another noise seed.
+     - wake_sense testbench, rows wake_sense_driven, wake_sense_function,
+       wake_sense_phase and wake_sense_time at tt, ss and ff
+     - covered: @@R14
+   * - 15
+     - ENABLE is asynchronous to REF, so a rise while REF is high gave the
+       synchroniser a runt CLK pulse, and DET_EN cut STROBE's first and last
+       pulses.
+     - The and2 on ENABLE stops REF in power-down. A dlclkp behind it, with
+       GATE driven by ENABLE through a dlygate4sd3 longer than the and2, makes
+       CLK. STROBE comes from a dlclkp on CLK gated by DET_EN.
+     - wake testbench with ENABLE rising while REF is high (first wake-up) and
+       while it is low (second), sleep testbench with REF running at ff
+     - covered: @@R15
+   * - 16
+     - The junction shares were divided by a fixed 1.0 mA while each tail
+       carried 1.35 mA.
+     - The share divides by the mean tail current of the same run, read from
+       the tail device of the bias cell.
+     - quad and wake testbenches, known-answer tests of the share
+     - covered
+   * - 17
+     - No testbench printed the body bias that the specification sets.
+     - The startup testbench prints VBN and VDD - VBP at every corner.
+     - rows startup_body_bias_n and startup_body_bias_p (0.2 to 0.4 V)
+     - covered: @@R17
+   * - 18
+     - The drawn cell carried ideal wire loads, p-well stand-ins and well
+       diodes that LVS refuses or cannot find.
+     - qvco holds only drawn devices. Its eight body nets are ports labelled
+       on metal, and the top level hangs the kit's well diodes on them with
+       the drawn areas (``qvco_wells`` in ``spice/intaq.spice``). pw2dn was
+       tried there once more and stalled again, so each p-well junction stays
+       a 57 fF stand-in.
+     - qvco LVS in ``signoff/qvco.toml``, every testbench of
+       ``signoff/intaq.toml`` on the extracted core
+     - covered, with the pending row pwell_junction
+   * - 19
+     - The junction rows probed renumbered devices, which vanish in an
+       extracted netlist.
+     - Each source, drain and well junction's conduction is computed from the
+       labelled body, tail, tank and supply voltages by the kit's junction law
+       at the drawn areas. Its mean over the last 100 ns of a running window
+       is compared with the DC currents of the VBN and VBP generators.
+     - rows junction and junction_wakeup, figure wake.junction_check_pct,
+       known-answer tests against ngspice diode currents
+     - covered: @@R19
+   * - 20
+     - The inverted I-to-Q crossing lengthened only the Q core's body wires.
+     - A dummy crossing of the same shape is drawn on the I side. The
+       sensitivity run adds 2 fF to one body node as well as to one tank node.
+       A metal3 VSS strip on the axis between the coupling capacitor rows
+       removes the 1.35 fF that the I and Q tank plates had across it.
+     - extracted capacitances in the README, sensitivity run, quadrature and
+       quadrature_mismatch rows on the extracted core
+     - covered: @@R20
+   * - 21
+     - With qvco drawn, the signoff netlist holds one flat extracted qvco, so
+       a model fitted on schematic blocks misses 10 to 20 fF of tank wiring,
+       0.35 to 0.7% in frequency against the 0.5% row.
+     - The model's fits must run on driven copies of the netlist that the rows
+       judge.
+     - model testbench
+     - open (model not built)
+   * - 22
+     - A coupling-sense fault patched into the schematic alone leaves the
+       extracted netlist unchanged.
+     - ``tests/faults/coupling_sense.patch`` patches the schematic and the
+       drawn crossing together.
+     - [[fault]] in ``signoff/intaq.toml`` that must fail the quadrature row
+     - covered: @@R22
+   * - 23
+     - The coupling was two to five times weaker than planned (m about 0.04 to
+       0.08 against 0.2), which raised the layout sensitivity, the mismatch
+       spread and the wrong-mode recovery time together.
+     - Rs lowered to 255 Ohm as two wide res_high_po in parallel, tails
+       widened to hold the loop gain. Three attempts are recorded in the
+       design failures.
+     - coupling run (one branch driven into a biased lc_pair)
+     - covered: m = 0.155 at -51.4 degrees (0.069 at -69 before)

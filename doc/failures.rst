@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while bringing the first cut up, with its cause and
-the fix. Figures name the testbench and corner that showed them.
+Each entry is a failure met while bringing the design up, with its cause and
+the fix. Figures name the testbench and corner that showed them, and are on
+schematics unless marked extracted.
 
 Start-up loop gain below 2
 --------------------------
@@ -41,10 +42,11 @@ Fix: coupling capacitors of 20x20 um (about 810 fF). The wrong mode now
 decays, but slowly (the phase error doubles about every 4 ns), so 38 ns after a
 wrong kick codes 0, 3, 5 and 7 were still out of quadrature at tt. A faster
 decay needs about twice the branch loss, which would take the loop gain at ss
-back to about 1.5. The tune testbench therefore runs 80 ns from its wrong-sense
-kick and reads the last 7.5 ns, where every code and tuning end lags in the
-wanted sense at tt, ss and ff. The wake-up from noise is not affected: READY
-rises with 0.06 degrees of error.
+back to about 1.5. A fixed reading window cannot tell such a slow recovery
+from a held wrong sense, so the quad and tune testbenches now start a short
+sense run about 30 degrees off the wrong sense and take the rate at which the
+lag leaves 270 degrees (at least 1 deg/ns counts as leaving). The quadrature
+error is read from a separate run kicked toward the wanted sense.
 
 Detector threshold inside the mismatch
 --------------------------------------
@@ -89,10 +91,120 @@ Simulator stalls
 - A REF pulse with a high time of 15.425 ns stalled ngspice at its second
   rising edge ("timestep too small"). A high time of 15.4 ns runs.
 - With the sequencer clocking the analog blocks, trapezoidal integration
-  stalled at REF edges. Every run now uses Gear integration.
+  stalled at REF edges in the first cut, so the configuration sets Gear for
+  every run. On the extracted core the wake-up testbenches took 14 to over 15
+  CPU minutes with Gear at tt. They now set trapezoidal integration in their
+  own decks, as the quad, tune and core testbenches do, which halves the step
+  count for the same phase accuracy.
 - With the kit's pw2dn diodes on the p-well bodies, the time step stalled a
   few nanoseconds after BIAS_EN fell, with every diode still reverse biased.
   ps2dn in their place stalled the same way, and a 20 Ohm deep n-well tap in
   series let the wake-up run finish but slowed it past the testbench's time
   limit. Each p-well junction is now its 40 fF of capacitance at 1.5 V reverse,
   so its conduction current is not simulated. This stays listed as open.
+- With the well junctions moved to the top level, pw2dn was tried once more
+  on the four NMOS body ports with area and perimeter (196 um2, 56 um). The
+  wake-up testbench at tt stalled 7 ns after ENABLE fell at the end of the
+  second wake-up ("timestep too small", 1.25e-21 s), with every p-well
+  reverse biased, so the 40 fF stand-in stays.
+
+Weak coupling and the attempts to raise it
+------------------------------------------
+
+The coupling testbench holds one lc_pair on its running waveform (code 7, tt)
+and drives its bodies through the coupling branches a quarter period behind.
+With the first cut's branches (Cc 20 x 20 um, Rs 2.85/6.0 um, about 810 Ohm)
+it read m = 0.069 with the coupling current lagging the ideal by 69 degrees,
+so only m cos(phi) = 0.024 of it pulled the two cores into quadrature. Most of
+the lag does not come from Rs: with Rs at 254 Ohm the lag is still 53
+degrees, because the drain junction of each driven device feeds the body swing
+to the tank in quadrature with its body transconductance. The attempts, at
+constant loop gain (startup testbench):
+
+- Rs 2.85/1.0 um (254 Ohm), tails widened from 405 to 485 um (1.35 to 1.62
+  mA) to win back the loop gain that the lower Rs costs (ff 1.85 to 1.70 at
+  405 um, 1.92 at 485 um), fixed MIM from 17.25 to 16 um square to win back
+  the band: m = 0.157 at -50.8 degrees, four times the in-phase coupling. The
+  quadrature error under mismatch got worse, though: 5.84 degrees worst of ten
+  tt samples against 3.09 before (sigma 1.8 against 0.9). Taking the
+  mismatch out of the eight Rs alone in the worst sample moved its lag from
+  95.84 to 91.09 degrees. A short res_high_po is mostly contact head, whose
+  mismatch (6.3% over the root of the width) gives Rs a sigma of about 1.8%,
+  and the lag moves 0.32 degrees for each percent of one Rs.
+- Rs 5.73/3.3 um, the same 255 Ohm on the widest res_high_po: sigma 0.91,
+  worst 3.20 degrees. Rs still dominated the worst sample (93.20 to 91.10
+  degrees without its mismatch).
+- Rs as two 5.73/7.9 um res_high_po in parallel, the same 255 Ohm with a
+  quarter of the head mismatch: m = 0.155 at -51.4 degrees, quadrature error
+  under mismatch 1.39 degrees worst of ten tt samples (sigma 0.45), 0.13
+  degrees nominal, and the lag leaves the wrong sense at 8.7 deg/ns or faster
+  (5 deg/ns before). This is the design now.
+
+Body bias slow after wake-up
+----------------------------
+
+At wake-up the tank common mode falls from VDD to about 1.2 V and pulls every
+body down through its Cc. With VBN made from 10 uA into 30 kOhm, the wake-up
+testbench at tt showed the NMOS bodies at -0.35 V 40 ns after BIAS_EN and
+still 0.06 V below their 0.29 V bias 400 ns after ENABLE, because 10 uA
+recharges the eight coupling capacitors in hundreds of nanoseconds. The VBN
+and VBP generators now run 40 uA into 7.3 kOhm (60 uA more supply current),
+and the bodies settle within about 200 ns of BIAS_EN.
+
+Finger width and the pair's gm
+------------------------------
+
+Drawing the NMOS pair with 10 um fingers (14 of them) instead of 5 um (28)
+lowered gm_n from 11.2 to 10.5 mS and the loop gain at ff from 1.86 to 1.78,
+because the kit's models bin by finger width. The NMOS keep 5 um fingers. The
+PMOS gm does not change between 5 and 10 um fingers, so they use 10 um to
+halve their device count.
+
+Co-simulated sequencer in a two-pass testbench
+----------------------------------------------
+
+The wrong-sense testbench first finds where the loop gain passes 1 and then
+drives the wrong mode until just after it, in a second transient of the same
+deck. A sequencer in d_cosim does not restart for that second transient
+(ngspice reports mismatched co-simulator input counts after `reset` and after a
+plain second `tran`), so READY never came. Running the synthesised sequencer
+as the kit's cell netlists instead doubled the cost of each time step, and on
+the extracted core the testbench took 11 CPU minutes at tt with trapezoidal
+integration. It now runs one transient holding three wake-ups: the kicked one,
+then a pause (`stop at`) where the drive of the second is set with `alter`, and
+`resume`. The co-simulated sequencer serves all three.
+
+Band low on the extracted core
+------------------------------
+
+The first extracted tune runs read fmax of 2.546 GHz at tt and 2.4945 GHz at
+ss, below the 2.52 GHz row, with fmin of 2.1649 GHz at ff (schematic: 2.733,
+2.664 and 2.270). The schematic's estimated wire loads had been dropped once
+qvco was drawn, and the drawn tank wiring adds more than they did: each tank
+node carries about 285 fF of extracted capacitance. At 3 nH the differential
+tank capacitance is 1.30 pF at fmax and 1.90 pF at fmin, so taking 140 fF off
+both ends moves fmax up 5.9% and fmin up 3.9%, which leaves about the same
+margin at both rows. Each half of the fixed MIM went from 11.3 to 9.6 um
+square (about 255 to 184 fF).
+
+Testbench defects found on the extracted runs
+---------------------------------------------
+
+- ``wrdata`` writes six significant digits, so past 1 us the time column
+  steps in 10 ps, about 9 degrees at the carrier, and two samples of the
+  wake-up run carried the same time. The wake-up testbenches set ``numdgt``
+  to 12.
+- ``numpy.arange`` put a noise sample on the stop point of one window, so the
+  PWL source held two points at 780 ns and ngspice warned of non-increasing
+  time points. The sample count is now taken from the window length, and a
+  test covers both noise files' windows.
+- ngspice's ``stop at`` did not parse ("Syntax error parsing breakpoint
+  specification"), so the first single-transient wrong-sense run never paused,
+  and its drive was set after the run (lag 2.3 degrees, not driven).
+  ``stop when time > 245e-9`` works, and the stop must be deleted before
+  ``resume``.
+- ngspice's ``.noise`` does not run with KLU, which the running-core include
+  selects, so the noise testbench sets the Sparse solver again.
+- The detector testbench stepped at 5 ps with Gear for 900 ns, more than 10 CPU
+  minutes on the extracted core. It now runs trapezoidal at 10 ps while the
+  core runs and 50 ps with the tanks damped (3.6 CPU minutes at tt).

@@ -37,7 +37,8 @@ def pwl_points(windows, step, sigma, generator):
     """Time and current pairs: Gaussian samples inside each window, zero at its ends."""
     points = [(0.0, 0.0)]
     for start, stop in windows:
-        times = np.arange(start, stop, step)
+        # A count, not arange, so that rounding never puts a sample on the stop point
+        times = start + step * np.arange(int(round((stop - start) / step)))
         values = generator.normal(0.0, sigma, len(times))
         values[0] = 0.0
         points.extend(zip(times, values))

@@ -30,6 +30,14 @@ def test_noise_sits_inside_its_windows_at_the_density(tmp_path):
     assert np.all(np.diff(points[:, 0]) > 0)
 
 
+@pytest.mark.parametrize("windows", ["80e-9:280e-9,580e-9:780e-9", "1e-7:3e-7,1.545e-6:1.745e-6"])
+def test_times_increase_at_every_window_end(tmp_path, windows):
+    output = tmp_path / "noise.spice"
+    assert noise_pwl.main(["noise_pwl", "--density", "1e-11", "--step", "50e-12", "--windows", windows,
+                           "--seed", "2", "--names", "tank", "-o", str(output)]) == 0
+    assert np.all(np.diff(read_points(output)[:, 0]) > 0)
+
+
 def test_same_seed_same_noise_and_tanks_differ(tmp_path):
     outputs = []
     for index in range(2):

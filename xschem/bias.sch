@@ -52,29 +52,29 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=CRMP model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 1400 270 0 0 {name=l31 lab=TG}
 C {lab_pin.sym} 1400 330 0 0 {name=l32 lab=VSS}
 T {0.5 pF beside 2.2 pF of tail gates} 1460 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=MTLI W=405 L=0.5 nf=81 mult=1 ad=59.45 as=59.45 pd=433.78 ps=433.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=MTLI W=485 L=0.5 nf=97 mult=1 ad=69.6 as=71.05 pd=507.84 ps=518.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 270 0 0 {name=l33 lab=TAILI}
 C {lab_pin.sym} 2080 300 0 0 {name=l34 lab=TG}
 C {lab_pin.sym} 2120 330 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 2120 300 0 0 {name=l36 lab=VSS}
-T {tail I, 1.35 mA at 1:27, Vdsat 0.11 V} 2160 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MTLQ W=405 L=0.5 nf=81 mult=1 ad=59.45 as=59.45 pd=433.78 ps=433.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail I, 1.62 mA at 1:32.3, Vdsat 0.12 V} 2160 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=MTLQ W=485 L=0.5 nf=97 mult=1 ad=69.6 as=71.05 pd=507.84 ps=518.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 270 0 0 {name=l37 lab=TAILQ}
 C {lab_pin.sym} 2780 300 0 0 {name=l38 lab=TG}
 C {lab_pin.sym} 2820 330 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 2820 300 0 0 {name=l40 lab=VSS}
 T {tail Q, same as tail I} 2860 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 300 0 0 {name=MSBP W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 300 0 0 {name=MSBP W=12 L=0.5 nf=4 mult=1 ad=1.74 as=2.61 pd=13.16 ps=19.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 270 0 0 {name=l41 lab=VBP}
 C {lab_pin.sym} 3480 300 0 0 {name=l42 lab=NB}
 C {lab_pin.sym} 3520 330 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 3520 300 0 0 {name=l44 lab=VSS}
-T {10 uA for VBP} 3560 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RVBP W=0.35 L=29.2 model=res_high_po spiceprefix=X mult=1}
+T {40 uA for VBP, so the bodies recover within 100 ns after the tank common mode falls at wake-up} 3560 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RVBP W=0.35 L=6.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 570 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 0 630 0 0 {name=l46 lab=VBP}
 C {lab_pin.sym} -20 600 0 0 {name=l47 lab=VSS}
-T {30k, VBP about VDD - 0.3 V} 60 540 0 0 0.2 0.2 {}
+T {7.3k, VBP about VDD - 0.3 V} 60 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 600 0 0 {name=CVBP model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 570 0 0 {name=l48 lab=VBP}
 C {lab_pin.sym} 700 630 0 0 {name=l49 lab=VDD}
@@ -90,8 +90,8 @@ C {lab_pin.sym} 2120 570 0 0 {name=l54 lab=VDD}
 C {lab_pin.sym} 2080 600 0 0 {name=l55 lab=PG}
 C {lab_pin.sym} 2120 630 0 0 {name=l56 lab=PG}
 C {lab_pin.sym} 2120 600 0 0 {name=l57 lab=VDD}
-T {pfet mirror 1:1} 2160 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 600 0 0 {name=MPBN W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pfet mirror 1:4, 40 uA into VBN} 2160 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 600 0 0 {name=MPBN W=16 L=0.5 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 570 0 0 {name=l58 lab=VDD}
 C {lab_pin.sym} 2780 600 0 0 {name=l59 lab=PG}
 C {lab_pin.sym} 2820 630 0 0 {name=l60 lab=VBN}
@@ -102,11 +102,11 @@ C {lab_pin.sym} 3480 600 0 0 {name=l63 lab=EN}
 C {lab_pin.sym} 3520 630 0 0 {name=l64 lab=PG}
 C {lab_pin.sym} 3520 600 0 0 {name=l65 lab=VDD}
 T {pfet mirror off in power-down} 3560 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=RVBN W=0.35 L=29.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=RVBN W=0.35 L=6.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 870 0 0 {name=l66 lab=VBN}
 C {lab_pin.sym} 0 930 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} -20 900 0 0 {name=l68 lab=VSS}
-T {30k, VBN about 0.3 V} 60 840 0 0 0.2 0.2 {}
+T {7.3k, VBN about 0.3 V} 60 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=CVBN model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 870 0 0 {name=l69 lab=VBN}
 C {lab_pin.sym} 700 930 0 0 {name=l70 lab=VSS}

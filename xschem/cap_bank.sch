@@ -16,7 +16,7 @@ T {BIT 0} 0 20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C0P W=8.41 L=8.41 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 70 0 0 {name=l9 lab=P}
 C {lab_pin.sym} 0 130 0 0 {name=l10 lab=A0}
-T {1 x 134 fF each side} -40 145 0 0 0 0.15 0.15 {}
+T {1 x 134 fF each side. Tank on the top plates of both MIMs, so the switch nodes carry the bottom-plate parasitic} -40 145 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MS0 W=30 L=0.15 nf=2 mult=1 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l11 lab=A0}
 C {lab_pin.sym} 280 100 0 0 {name=l12 lab=CODE0}
@@ -24,8 +24,8 @@ C {lab_pin.sym} 320 130 0 0 {name=l13 lab=B0}
 C {lab_pin.sym} 320 100 0 0 {name=l14 lab=VSS}
 T {switch scaled with the bit} 260 145 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 100 0 0 {name=C0N W=8.41 L=8.41 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 600 70 0 0 {name=l15 lab=B0}
-C {lab_pin.sym} 600 130 0 0 {name=l16 lab=N}
+C {lab_pin.sym} 600 70 0 0 {name=l15 lab=N}
+C {lab_pin.sym} 600 130 0 0 {name=l16 lab=B0}
 C {sky130_fd_pr/res_high_po.sym} 900 100 0 0 {name=R0A W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 70 0 0 {name=l17 lab=A0}
 C {lab_pin.sym} 900 130 0 0 {name=l18 lab=CODEB0}
@@ -57,8 +57,8 @@ C {lab_pin.sym} 280 700 0 0 {name=l34 lab=CODE1}
 C {lab_pin.sym} 320 730 0 0 {name=l35 lab=B1}
 C {lab_pin.sym} 320 700 0 0 {name=l36 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 700 0 0 {name=C1N W=11.98 L=11.98 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 600 670 0 0 {name=l37 lab=B1}
-C {lab_pin.sym} 600 730 0 0 {name=l38 lab=N}
+C {lab_pin.sym} 600 670 0 0 {name=l37 lab=N}
+C {lab_pin.sym} 600 730 0 0 {name=l38 lab=B1}
 C {sky130_fd_pr/res_high_po.sym} 900 700 0 0 {name=R1A W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 670 0 0 {name=l39 lab=A1}
 C {lab_pin.sym} 900 730 0 0 {name=l40 lab=CODEB1}
@@ -88,8 +88,8 @@ C {lab_pin.sym} 280 1300 0 0 {name=l56 lab=CODE2}
 C {lab_pin.sym} 320 1330 0 0 {name=l57 lab=B2}
 C {lab_pin.sym} 320 1300 0 0 {name=l58 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1300 0 0 {name=C2N W=16.99 L=16.99 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 600 1270 0 0 {name=l59 lab=B2}
-C {lab_pin.sym} 600 1330 0 0 {name=l60 lab=N}
+C {lab_pin.sym} 600 1270 0 0 {name=l59 lab=N}
+C {lab_pin.sym} 600 1330 0 0 {name=l60 lab=B2}
 C {sky130_fd_pr/res_high_po.sym} 900 1300 0 0 {name=R2A W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1270 0 0 {name=l61 lab=A2}
 C {lab_pin.sym} 900 1330 0 0 {name=l62 lab=CODEB2}
@@ -109,30 +109,21 @@ C {lab_pin.sym} -20 1550 0 0 {name=l72 lab=CODE2}
 C {lab_pin.sym} 20 1580 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 20 1550 0 0 {name=l74 lab=VSS}
 T {VARACTOR AND FIXED CAPACITANCE} 0 1820 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=MVP W=90 L=0.5 nf=18 mult=1 ad=13.05 as=14.5 pd=95.22 ps=105.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=MVP W=90 L=0.5 nf=10 mult=1 ad=13.05 as=15.66 pd=92.9 ps=111.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1930 0 0 {name=l75 lab=VTUNE}
 C {lab_pin.sym} -20 1900 0 0 {name=l76 lab=P}
 C {lab_pin.sym} 20 1870 0 0 {name=l77 lab=VTUNE}
 C {lab_pin.sym} 20 1900 0 0 {name=l78 lab=VTUNE}
 T {gate on the tank, well and S/D on VTUNE} -40 1945 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1900 0 0 {name=MVN W=90 L=0.5 nf=18 mult=1 ad=13.05 as=14.5 pd=95.22 ps=105.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1900 0 0 {name=MVN W=90 L=0.5 nf=10 mult=1 ad=13.05 as=15.66 pd=92.9 ps=111.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1930 0 0 {name=l79 lab=VTUNE}
 C {lab_pin.sym} 280 1900 0 0 {name=l80 lab=N}
 C {lab_pin.sym} 320 1870 0 0 {name=l81 lab=VTUNE}
 C {lab_pin.sym} 320 1900 0 0 {name=l82 lab=VTUNE}
-C {sky130_fd_pr/diode.sym} 600 1900 0 0 {name=D1 model=model__parasitic__diode_ps2dn area=120 perim=60 spiceprefix=X}
-C {lab_pin.sym} 600 1930 0 0 {name=l83 lab=VSS}
-C {lab_pin.sym} 600 1870 0 0 {name=l84 lab=VTUNE}
-T {varactor n-well, ps2dn stands in for ps2nw} 560 1945 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1900 0 0 {name=CF W=17.25 L=17.25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1900 0 0 {name=CFP W=9.6 L=9.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 900 1870 0 0 {name=l85 lab=P}
 C {lab_pin.sym} 900 1930 0 0 {name=l86 lab=N}
-T {fixed part of the band} 860 1945 0 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1200 1900 0 0 {name=cw_p value=4f m=1}
-C {lab_pin.sym} 1200 1870 0 0 {name=l87 lab=P}
-C {lab_pin.sym} 1200 1930 0 0 {name=l88 lab=VSS}
-T {estimated wire load, 2 fF per 10 um} 1160 1945 0 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1500 1900 0 0 {name=cw_n value=4f m=1}
-C {lab_pin.sym} 1500 1870 0 0 {name=l89 lab=N}
-C {lab_pin.sym} 1500 1930 0 0 {name=l90 lab=VSS}
-T {estimated wire load} 1460 1945 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 1900 0 0 {name=CFN W=9.6 L=9.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1050 1870 0 0 {name=l85b lab=N}
+C {lab_pin.sym} 1050 1930 0 0 {name=l86b lab=P}
+T {fixed part of the band, two halves with opposite plates so P and N see the same bottom-plate parasitic} 860 1945 0 0 0 0.15 0.15 {}

@@ -19,6 +19,14 @@ C {iopin.sym} -400 330 0 0 {name=p12 lab=CODE0}
 C {iopin.sym} -400 360 0 0 {name=p13 lab=CODE1}
 C {iopin.sym} -400 390 0 0 {name=p14 lab=CODE2}
 C {iopin.sym} -400 420 0 0 {name=p15 lab=EN}
+C {iopin.sym} -400 450 0 0 {name=p16 lab=BNIP}
+C {iopin.sym} -400 480 0 0 {name=p17 lab=BNIN}
+C {iopin.sym} -400 510 0 0 {name=p18 lab=BPIP}
+C {iopin.sym} -400 540 0 0 {name=p19 lab=BPIN}
+C {iopin.sym} -400 570 0 0 {name=p20 lab=BNQP}
+C {iopin.sym} -400 600 0 0 {name=p21 lab=BNQN}
+C {iopin.sym} -400 630 0 0 {name=p22 lab=BPQP}
+C {iopin.sym} -400 660 0 0 {name=p23 lab=BPQN}
 T {CORES} 0 -80 0 0 0.3 0.3 {}
 C {lc_pair.sym} 120 0 0 0 {name=xpairi}
 C {lab_pin.sym} 0 -90 0 0 {name=l16 lab=VDD}
@@ -62,146 +70,129 @@ C {lab_pin.sym} 900 40 0 0 {name=l48 lab=CODE1}
 C {lab_pin.sym} 900 60 0 0 {name=l49 lab=CODE2}
 T {COUPLING BRANCHES} 0 270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 350 0 0 {name=CC0 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 0 320 0 0 {name=l50 lab=QP}
-C {lab_pin.sym} 0 380 0 0 {name=l51 lab=KNIP}
-T {Cc 20 x 20 um, about 810 fF, so the body sees most of the drive} -40 395 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 300 350 0 0 {name=RS0 W=2.85 L=6.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 320 0 0 {name=l50 lab=KNIP}
+C {lab_pin.sym} 0 380 0 0 {name=l51 lab=QP}
+T {Cc 20 x 20 um, about 810 fF, so the body sees most of the drive. Top plate on the body side, where its parasitic is smallest} -40 395 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 300 350 0 0 {name=RS0A W=5.73 L=7.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 320 0 0 {name=l52 lab=KNIP}
 C {lab_pin.sym} 300 380 0 0 {name=l53 lab=BNIP}
 C {lab_pin.sym} 280 350 0 0 {name=l54 lab=VSS}
-T {Rs about 1 kOhm sets the coupling lag with the body capacitance. Lower Rs costs tank loss, higher Rs slows recovery from the wrong sense} 260 395 0 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 450 350 0 0 {name=RS0B W=5.73 L=7.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 450 320 0 0 {name=lb0_0_52 lab=KNIP}
+C {lab_pin.sym} 450 380 0 0 {name=lb0_1_53 lab=BNIP}
+C {lab_pin.sym} 430 350 0 0 {name=lb0_2_54 lab=VSS}
+T {Rs about 250 Ohm as two 5.73 um res_high_po in parallel. The driven devices give most of the lag, so a short Rs keeps more of the drive on the body, and the width keeps its mismatch from moving the lag} 260 395 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 600 350 0 0 {name=RB0 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 320 0 0 {name=l55 lab=BNIP}
 C {lab_pin.sym} 600 380 0 0 {name=l56 lab=VBN}
 C {lab_pin.sym} 580 350 0 0 {name=l57 lab=VSS}
 T {Rb about 20 kOhm} 560 395 0 0 0 0.15 0.15 {}
-C {devices/capa.sym} 900 350 0 0 {name=cw_k0 value=3f m=1}
-C {lab_pin.sym} 900 320 0 0 {name=l58 lab=KNIP}
-C {lab_pin.sym} 900 380 0 0 {name=l59 lab=VSS}
-T {estimated wire load} 860 395 0 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1200 350 0 0 {name=cw_b0 value=2f m=1}
-C {lab_pin.sym} 1200 320 0 0 {name=l60 lab=BNIP}
-C {lab_pin.sym} 1200 380 0 0 {name=l61 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=CC1 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 0 670 0 0 {name=l62 lab=QP}
-C {lab_pin.sym} 0 730 0 0 {name=l63 lab=KPIP}
-C {sky130_fd_pr/res_high_po.sym} 300 700 0 0 {name=RS1 W=2.85 L=6.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 670 0 0 {name=l62 lab=KPIP}
+C {lab_pin.sym} 0 730 0 0 {name=l63 lab=QP}
+C {sky130_fd_pr/res_high_po.sym} 300 700 0 0 {name=RS1A W=5.73 L=7.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 670 0 0 {name=l64 lab=KPIP}
 C {lab_pin.sym} 300 730 0 0 {name=l65 lab=BPIP}
 C {lab_pin.sym} 280 700 0 0 {name=l66 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 450 700 0 0 {name=RS1B W=5.73 L=7.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 450 670 0 0 {name=lb1_0_64 lab=KPIP}
+C {lab_pin.sym} 450 730 0 0 {name=lb1_1_65 lab=BPIP}
+C {lab_pin.sym} 430 700 0 0 {name=lb1_2_66 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 600 700 0 0 {name=RB1 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 670 0 0 {name=l67 lab=BPIP}
 C {lab_pin.sym} 600 730 0 0 {name=l68 lab=VBP}
 C {lab_pin.sym} 580 700 0 0 {name=l69 lab=VSS}
-C {devices/capa.sym} 900 700 0 0 {name=cw_k1 value=3f m=1}
-C {lab_pin.sym} 900 670 0 0 {name=l70 lab=KPIP}
-C {lab_pin.sym} 900 730 0 0 {name=l71 lab=VSS}
-C {devices/capa.sym} 1200 700 0 0 {name=cw_b1 value=2f m=1}
-C {lab_pin.sym} 1200 670 0 0 {name=l72 lab=BPIP}
-C {lab_pin.sym} 1200 730 0 0 {name=l73 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1050 0 0 {name=CC2 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 0 1020 0 0 {name=l74 lab=QN}
-C {lab_pin.sym} 0 1080 0 0 {name=l75 lab=KNIN}
-C {sky130_fd_pr/res_high_po.sym} 300 1050 0 0 {name=RS2 W=2.85 L=6.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1020 0 0 {name=l74 lab=KNIN}
+C {lab_pin.sym} 0 1080 0 0 {name=l75 lab=QN}
+C {sky130_fd_pr/res_high_po.sym} 300 1050 0 0 {name=RS2A W=5.73 L=7.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1020 0 0 {name=l76 lab=KNIN}
 C {lab_pin.sym} 300 1080 0 0 {name=l77 lab=BNIN}
 C {lab_pin.sym} 280 1050 0 0 {name=l78 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 450 1050 0 0 {name=RS2B W=5.73 L=7.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 450 1020 0 0 {name=lb2_0_76 lab=KNIN}
+C {lab_pin.sym} 450 1080 0 0 {name=lb2_1_77 lab=BNIN}
+C {lab_pin.sym} 430 1050 0 0 {name=lb2_2_78 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 600 1050 0 0 {name=RB2 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1020 0 0 {name=l79 lab=BNIN}
 C {lab_pin.sym} 600 1080 0 0 {name=l80 lab=VBN}
 C {lab_pin.sym} 580 1050 0 0 {name=l81 lab=VSS}
-C {devices/capa.sym} 900 1050 0 0 {name=cw_k2 value=3f m=1}
-C {lab_pin.sym} 900 1020 0 0 {name=l82 lab=KNIN}
-C {lab_pin.sym} 900 1080 0 0 {name=l83 lab=VSS}
-C {devices/capa.sym} 1200 1050 0 0 {name=cw_b2 value=2f m=1}
-C {lab_pin.sym} 1200 1020 0 0 {name=l84 lab=BNIN}
-C {lab_pin.sym} 1200 1080 0 0 {name=l85 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=CC3 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 0 1370 0 0 {name=l86 lab=QN}
-C {lab_pin.sym} 0 1430 0 0 {name=l87 lab=KPIN}
-C {sky130_fd_pr/res_high_po.sym} 300 1400 0 0 {name=RS3 W=2.85 L=6.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1370 0 0 {name=l86 lab=KPIN}
+C {lab_pin.sym} 0 1430 0 0 {name=l87 lab=QN}
+C {sky130_fd_pr/res_high_po.sym} 300 1400 0 0 {name=RS3A W=5.73 L=7.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1370 0 0 {name=l88 lab=KPIN}
 C {lab_pin.sym} 300 1430 0 0 {name=l89 lab=BPIN}
 C {lab_pin.sym} 280 1400 0 0 {name=l90 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 450 1400 0 0 {name=RS3B W=5.73 L=7.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 450 1370 0 0 {name=lb3_0_88 lab=KPIN}
+C {lab_pin.sym} 450 1430 0 0 {name=lb3_1_89 lab=BPIN}
+C {lab_pin.sym} 430 1400 0 0 {name=lb3_2_90 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 600 1400 0 0 {name=RB3 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1370 0 0 {name=l91 lab=BPIN}
 C {lab_pin.sym} 600 1430 0 0 {name=l92 lab=VBP}
 C {lab_pin.sym} 580 1400 0 0 {name=l93 lab=VSS}
-C {devices/capa.sym} 900 1400 0 0 {name=cw_k3 value=3f m=1}
-C {lab_pin.sym} 900 1370 0 0 {name=l94 lab=KPIN}
-C {lab_pin.sym} 900 1430 0 0 {name=l95 lab=VSS}
-C {devices/capa.sym} 1200 1400 0 0 {name=cw_b3 value=2f m=1}
-C {lab_pin.sym} 1200 1370 0 0 {name=l96 lab=BPIN}
-C {lab_pin.sym} 1200 1430 0 0 {name=l97 lab=VSS}
 T {COUPLING INTO THE Q CORE, INVERTED BY CROSSING ON THE BODY SIDE} 0 1670 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1750 0 0 {name=CC4 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 0 1720 0 0 {name=l98 lab=IN}
-C {lab_pin.sym} 0 1780 0 0 {name=l99 lab=KNQP}
-C {sky130_fd_pr/res_high_po.sym} 300 1750 0 0 {name=RS4 W=2.85 L=6.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1720 0 0 {name=l98 lab=KNQP}
+C {lab_pin.sym} 0 1780 0 0 {name=l99 lab=IN}
+C {sky130_fd_pr/res_high_po.sym} 300 1750 0 0 {name=RS4A W=5.73 L=7.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1720 0 0 {name=l100 lab=KNQP}
 C {lab_pin.sym} 300 1780 0 0 {name=l101 lab=BNQP}
 C {lab_pin.sym} 280 1750 0 0 {name=l102 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 450 1750 0 0 {name=RS4B W=5.73 L=7.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 450 1720 0 0 {name=lb4_0_100 lab=KNQP}
+C {lab_pin.sym} 450 1780 0 0 {name=lb4_1_101 lab=BNQP}
+C {lab_pin.sym} 430 1750 0 0 {name=lb4_2_102 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 600 1750 0 0 {name=RB4 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1720 0 0 {name=l103 lab=BNQP}
 C {lab_pin.sym} 600 1780 0 0 {name=l104 lab=VBN}
 C {lab_pin.sym} 580 1750 0 0 {name=l105 lab=VSS}
-C {devices/capa.sym} 900 1750 0 0 {name=cw_k4 value=3f m=1}
-C {lab_pin.sym} 900 1720 0 0 {name=l106 lab=KNQP}
-C {lab_pin.sym} 900 1780 0 0 {name=l107 lab=VSS}
-C {devices/capa.sym} 1200 1750 0 0 {name=cw_b4 value=2f m=1}
-C {lab_pin.sym} 1200 1720 0 0 {name=l108 lab=BNQP}
-C {lab_pin.sym} 1200 1780 0 0 {name=l109 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2100 0 0 {name=CC5 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 0 2070 0 0 {name=l110 lab=IN}
-C {lab_pin.sym} 0 2130 0 0 {name=l111 lab=KPQP}
-C {sky130_fd_pr/res_high_po.sym} 300 2100 0 0 {name=RS5 W=2.85 L=6.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2070 0 0 {name=l110 lab=KPQP}
+C {lab_pin.sym} 0 2130 0 0 {name=l111 lab=IN}
+C {sky130_fd_pr/res_high_po.sym} 300 2100 0 0 {name=RS5A W=5.73 L=7.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 2070 0 0 {name=l112 lab=KPQP}
 C {lab_pin.sym} 300 2130 0 0 {name=l113 lab=BPQP}
 C {lab_pin.sym} 280 2100 0 0 {name=l114 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 450 2100 0 0 {name=RS5B W=5.73 L=7.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 450 2070 0 0 {name=lb5_0_112 lab=KPQP}
+C {lab_pin.sym} 450 2130 0 0 {name=lb5_1_113 lab=BPQP}
+C {lab_pin.sym} 430 2100 0 0 {name=lb5_2_114 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 600 2100 0 0 {name=RB5 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 2070 0 0 {name=l115 lab=BPQP}
 C {lab_pin.sym} 600 2130 0 0 {name=l116 lab=VBP}
 C {lab_pin.sym} 580 2100 0 0 {name=l117 lab=VSS}
-C {devices/capa.sym} 900 2100 0 0 {name=cw_k5 value=3f m=1}
-C {lab_pin.sym} 900 2070 0 0 {name=l118 lab=KPQP}
-C {lab_pin.sym} 900 2130 0 0 {name=l119 lab=VSS}
-C {devices/capa.sym} 1200 2100 0 0 {name=cw_b5 value=2f m=1}
-C {lab_pin.sym} 1200 2070 0 0 {name=l120 lab=BPQP}
-C {lab_pin.sym} 1200 2130 0 0 {name=l121 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2450 0 0 {name=CC6 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 0 2420 0 0 {name=l122 lab=IP}
-C {lab_pin.sym} 0 2480 0 0 {name=l123 lab=KNQN}
-C {sky130_fd_pr/res_high_po.sym} 300 2450 0 0 {name=RS6 W=2.85 L=6.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2420 0 0 {name=l122 lab=KNQN}
+C {lab_pin.sym} 0 2480 0 0 {name=l123 lab=IP}
+C {sky130_fd_pr/res_high_po.sym} 300 2450 0 0 {name=RS6A W=5.73 L=7.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 2420 0 0 {name=l124 lab=KNQN}
 C {lab_pin.sym} 300 2480 0 0 {name=l125 lab=BNQN}
 C {lab_pin.sym} 280 2450 0 0 {name=l126 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 450 2450 0 0 {name=RS6B W=5.73 L=7.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 450 2420 0 0 {name=lb6_0_124 lab=KNQN}
+C {lab_pin.sym} 450 2480 0 0 {name=lb6_1_125 lab=BNQN}
+C {lab_pin.sym} 430 2450 0 0 {name=lb6_2_126 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 600 2450 0 0 {name=RB6 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 2420 0 0 {name=l127 lab=BNQN}
 C {lab_pin.sym} 600 2480 0 0 {name=l128 lab=VBN}
 C {lab_pin.sym} 580 2450 0 0 {name=l129 lab=VSS}
-C {devices/capa.sym} 900 2450 0 0 {name=cw_k6 value=3f m=1}
-C {lab_pin.sym} 900 2420 0 0 {name=l130 lab=KNQN}
-C {lab_pin.sym} 900 2480 0 0 {name=l131 lab=VSS}
-C {devices/capa.sym} 1200 2450 0 0 {name=cw_b6 value=2f m=1}
-C {lab_pin.sym} 1200 2420 0 0 {name=l132 lab=BNQN}
-C {lab_pin.sym} 1200 2480 0 0 {name=l133 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2800 0 0 {name=CC7 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 0 2770 0 0 {name=l134 lab=IP}
-C {lab_pin.sym} 0 2830 0 0 {name=l135 lab=KPQN}
-C {sky130_fd_pr/res_high_po.sym} 300 2800 0 0 {name=RS7 W=2.85 L=6.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2770 0 0 {name=l134 lab=KPQN}
+C {lab_pin.sym} 0 2830 0 0 {name=l135 lab=IP}
+C {sky130_fd_pr/res_high_po.sym} 300 2800 0 0 {name=RS7A W=5.73 L=7.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 2770 0 0 {name=l136 lab=KPQN}
 C {lab_pin.sym} 300 2830 0 0 {name=l137 lab=BPQN}
 C {lab_pin.sym} 280 2800 0 0 {name=l138 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 450 2800 0 0 {name=RS7B W=5.73 L=7.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 450 2770 0 0 {name=lb7_0_136 lab=KPQN}
+C {lab_pin.sym} 450 2830 0 0 {name=lb7_1_137 lab=BPQN}
+C {lab_pin.sym} 430 2800 0 0 {name=lb7_2_138 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 600 2800 0 0 {name=RB7 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 2770 0 0 {name=l139 lab=BPQN}
 C {lab_pin.sym} 600 2830 0 0 {name=l140 lab=VBP}
 C {lab_pin.sym} 580 2800 0 0 {name=l141 lab=VSS}
-C {devices/capa.sym} 900 2800 0 0 {name=cw_k7 value=3f m=1}
-C {lab_pin.sym} 900 2770 0 0 {name=l142 lab=KPQN}
-C {lab_pin.sym} 900 2830 0 0 {name=l143 lab=VSS}
-C {devices/capa.sym} 1200 2800 0 0 {name=cw_b7 value=2f m=1}
-C {lab_pin.sym} 1200 2770 0 0 {name=l144 lab=BPQN}
-C {lab_pin.sym} 1200 2830 0 0 {name=l145 lab=VSS}
 T {POWER-DOWN PULL-UPS} 0 3070 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3150 0 0 {name=MPU0 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 3180 0 0 {name=l146 lab=IP}

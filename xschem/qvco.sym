@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -170 100 -170 {}
-L 4 -100 170 100 170 {}
-L 4 -100 -170 -100 170 {}
-L 4 100 -170 100 170 {}
+L 4 -100 330 100 330 {}
+L 4 -100 -170 -100 330 {}
+L 4 100 -170 100 330 {}
 L 7 -120 -150 -100 -150 {}
 B 5 -122.5 -152.5 -117.5 -147.5 {name=VDD dir=inout}
 T {VDD} -95 -156 0 0 0.2 0.2 {}
@@ -56,5 +56,29 @@ T {CODE2} -95 104 0 0 0.2 0.2 {}
 L 7 -120 130 -100 130 {}
 B 5 -122.5 127.5 -117.5 132.5 {name=EN dir=inout}
 T {EN} -95 124 0 0 0.2 0.2 {}
+L 7 -120 150 -100 150 {}
+B 5 -122.5 147.5 -117.5 152.5 {name=BNIP dir=inout}
+T {BNIP} -95 144 0 0 0.2 0.2 {}
+L 7 -120 170 -100 170 {}
+B 5 -122.5 167.5 -117.5 172.5 {name=BNIN dir=inout}
+T {BNIN} -95 164 0 0 0.2 0.2 {}
+L 7 -120 190 -100 190 {}
+B 5 -122.5 187.5 -117.5 192.5 {name=BPIP dir=inout}
+T {BPIP} -95 184 0 0 0.2 0.2 {}
+L 7 -120 210 -100 210 {}
+B 5 -122.5 207.5 -117.5 212.5 {name=BPIN dir=inout}
+T {BPIN} -95 204 0 0 0.2 0.2 {}
+L 7 -120 230 -100 230 {}
+B 5 -122.5 227.5 -117.5 232.5 {name=BNQP dir=inout}
+T {BNQP} -95 224 0 0 0.2 0.2 {}
+L 7 -120 250 -100 250 {}
+B 5 -122.5 247.5 -117.5 252.5 {name=BNQN dir=inout}
+T {BNQN} -95 244 0 0 0.2 0.2 {}
+L 7 -120 270 -100 270 {}
+B 5 -122.5 267.5 -117.5 272.5 {name=BPQP dir=inout}
+T {BPQP} -95 264 0 0 0.2 0.2 {}
+L 7 -120 290 -100 290 {}
+B 5 -122.5 287.5 -117.5 292.5 {name=BPQN dir=inout}
+T {BPQN} -95 284 0 0 0.2 0.2 {}
 T {@symname} -40 -190 0 0 0.3 0.3 {}
-T {@name} -40 175 0 0 0.2 0.2 {}
+T {@name} -40 335 0 0 0.2 0.2 {}
