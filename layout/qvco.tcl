@@ -1,17 +1,38 @@
+# DRAWING HELPERS
+
+# Rectangle on the 5 nm grid, corners in um in any order
+proc rect {layer x1 y1 x2 y2} {
+    set coords {}
+    foreach value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+                        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {
+        lappend coords [format %.3fum [expr {round($value / 0.005) * 0.005}]]
+    }
+    box values {*}$coords
+    paint $layer
+}
+
+# Single via centred on (x, y) with landing pads on both metals
+proc via {x y level} {
+    lassign [lindex {{} {via1 0.26 m1 0.32 m2 0.32} {via2 0.28 m2 0.37 m3 0.5}
+                     {via3 0.32 m3 0.5 m4 0.5}} $level] cut size below pad_below above pad_above
+    foreach {layer size} [list $below $pad_below $above $pad_above $cut $size] {
+        set half [expr {$size / 2.0}]
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
 namespace eval lc_pair {
     variable centre 0
 }
 
-# DRAWING HELPERS
+# LC PAIR HELPERS
 
 proc lc_pair::snap_um {value} {
     return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
 }
 
 proc lc_pair::fill {layer x1 y1 x2 y2} {
-    box values [snap_um [expr {min($x1, $x2)}]] [snap_um [expr {min($y1, $y2)}]] \
-        [snap_um [expr {max($x1, $x2)}]] [snap_um [expr {max($y1, $y2)}]]
-    paint $layer
+    rect $layer $x1 $y1 $x2 $y2
 }
 
 proc lc_pair::fill_pair {layer x1 y1 x2 y2} {
@@ -362,31 +383,11 @@ proc draw_lc_pair {} {
     box values 0 0 0 0
 }
 
-# DRAWING HELPERS
-
-proc bank_rect {layer x1 y1 x2 y2} {
-    set coords {}
-    set corners [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
-    foreach value $corners {
-        lappend coords [format %.3fum [expr {round($value / 0.005) * 0.005}]]
-    }
-    box values {*}$coords
-    paint $layer
-}
-
-# Via centred on (x, y) with landing pads on both metals
-proc bank_via {x y level} {
-    lassign [lindex {{} {via1 0.26 m1 0.32 m2 0.32} {via2 0.28 m2 0.37 m3 0.5}
-                     {via3 0.32 m3 0.5 m4 0.5}} $level] via size below pad_below above pad_above
-    foreach {layer half} [list $below [expr {$pad_below / 2}] $above [expr {$pad_above / 2}] \
-                              $via [expr {$size / 2}]] {
-        bank_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-}
+# CAP BANK HELPERS
 
 proc bank_stack {x y from to} {
     for {set level $from} {$level < $to} {incr level} {
-        bank_via $x $y $level
+        via $x $y $level
     }
 }
 
@@ -396,18 +397,18 @@ proc bank_ring {tap contact x1 y1 x2 y2} {
     set inner [list [expr {$x1 + $band}] [expr {$y1 + $band}] [expr {$x2 - $band}] [expr {$y2 - $band}]]
     lassign $inner u1 v1 u2 v2
     foreach layer [list $tap li m1] {
-        bank_rect $layer $x1 $y1 $x2 $v1
-        bank_rect $layer $x1 $v2 $x2 $y2
-        bank_rect $layer $x1 $y1 $u1 $y2
-        bank_rect $layer $u2 $y1 $x2 $y2
+        rect $layer $x1 $y1 $x2 $v1
+        rect $layer $x1 $v2 $x2 $y2
+        rect $layer $x1 $y1 $u1 $y2
+        rect $layer $u2 $y1 $x2 $y2
     }
     set edge 0.12
     set half [expr {$band / 2}]
     foreach layer [list $contact viali] {
-        bank_rect $layer [expr {$x1 + $edge}] [expr {$y1 + $edge}] [expr {$x2 - $edge}] [expr {$v1 - $edge}]
-        bank_rect $layer [expr {$x1 + $edge}] [expr {$v2 + $edge}] [expr {$x2 - $edge}] [expr {$y2 - $edge}]
-        bank_rect $layer [expr {$x1 + $edge}] [expr {$y1 + $edge}] [expr {$u1 - $edge}] [expr {$y2 - $edge}]
-        bank_rect $layer [expr {$u2 + $edge}] [expr {$y1 + $edge}] [expr {$x2 - $edge}] [expr {$y2 - $edge}]
+        rect $layer [expr {$x1 + $edge}] [expr {$y1 + $edge}] [expr {$x2 - $edge}] [expr {$v1 - $edge}]
+        rect $layer [expr {$x1 + $edge}] [expr {$v2 + $edge}] [expr {$x2 - $edge}] [expr {$y2 - $edge}]
+        rect $layer [expr {$x1 + $edge}] [expr {$y1 + $edge}] [expr {$u1 - $edge}] [expr {$y2 - $edge}]
+        rect $layer [expr {$u2 + $edge}] [expr {$y1 + $edge}] [expr {$x2 - $edge}] [expr {$y2 - $edge}]
     }
 }
 
@@ -435,7 +436,7 @@ proc bank_place {cell name x y {orientation {}}} {
 }
 
 proc bank_label {text layer x1 y1 x2 y2 index} {
-    bank_rect $layer $x1 $y1 $x2 $y2
+    rect $layer $x1 $y1 $x2 $y2
     label $text c $layer
     port make $index
 }
@@ -481,13 +482,13 @@ proc draw_cap_bank {} {
 
     # OUTER GUARD RING AND RAILS
     bank_ring psd psc -$half_width 0 $half_width $height
-    bank_rect m1 -$half_width 0 $half_width 1.0
-    bank_rect m2 -$half_width 1.5 $half_width 2.3
-    bank_rect m2 -$half_width 86.0 $half_width 86.6
+    rect m1 -$half_width 0 $half_width 1.0
+    rect m2 -$half_width 1.5 $half_width 2.3
+    rect m2 -$half_width 86.0 $half_width 86.6
 
     # TANK SPINES
-    bank_rect m4 -$spine_out 0 -$spine_in $height
-    bank_rect m4 $spine_in 0 $spine_out $height
+    rect m4 -$spine_out 0 -$spine_in $height
+    rect m4 $spine_in 0 $spine_out $height
 
     # FIXED CAPACITOR HALVES
     # CFN is the mirror image of CFP, so both bottom-plate strips face the centre line and each
@@ -505,11 +506,11 @@ proc draw_cap_bank {} {
     set lower [expr {$plate_top + 0.85}]
     set leg_top [expr {$upper + 0.25}]
     foreach side {-1 1} track [list $upper $lower] {
-        bank_rect m4 [expr {$side * $spine_in}] [expr {$gate_y - 0.75}] [expr {$side * $plate_edge}] [expr {$gate_y + 0.75}]
-        bank_rect m4 [expr {$side * $top_inner}] [expr {$plate_top - 0.8}] [expr {$side * ($top_inner + 0.6)}] $leg_top
-        bank_rect m4 [expr {$side * ($top_inner + 0.6)}] [expr {$track - 0.25}] [expr {-$side * 1.2}] [expr {$track + 0.25}]
-        bank_via [expr {-$side * 0.95}] $track 3
-        bank_rect m3 [expr {-$side * 1.2}] [expr {$plate_top - 0.3}] [expr {-$side * 0.7}] $leg_top
+        rect m4 [expr {$side * $spine_in}] [expr {$gate_y - 0.75}] [expr {$side * $plate_edge}] [expr {$gate_y + 0.75}]
+        rect m4 [expr {$side * $top_inner}] [expr {$plate_top - 0.8}] [expr {$side * ($top_inner + 0.6)}] $leg_top
+        rect m4 [expr {$side * ($top_inner + 0.6)}] [expr {$track - 0.25}] [expr {-$side * 1.2}] [expr {$track + 0.25}]
+        via [expr {-$side * 0.95}] $track 3
+        rect m3 [expr {-$side * 1.2}] [expr {$plate_top - 0.3}] [expr {-$side * 0.7}] $leg_top
     }
 
     # VARACTORS
@@ -520,7 +521,7 @@ proc draw_cap_bank {} {
             set stripe($j) [expr {$x0 + ($j - 5) * 0.79}]
         }
         set y $tune_row
-        bank_rect m1 [expr {$stripe(0) + 0.395 - 0.23}] [expr {$y + 4.525}] \
+        rect m1 [expr {$stripe(0) + 0.395 - 0.23}] [expr {$y + 4.525}] \
             [expr {$stripe(10) - 0.395 + 0.23}] [expr {$y + 4.9}]
 
         # One floating dummy poly stripe at each end, 0.075 um (poly.4) off the diffusion.
@@ -528,16 +529,16 @@ proc draw_cap_bank {} {
         # centre, from y - 4.68 to y + 4.32.
         foreach end {0 10} outward {-1 1} {
             set x [expr {$stripe($end) + $outward * 0.47}]
-            bank_rect poly [expr {$x - 0.25}] [expr {$y - 4.81}] [expr {$x + 0.25}] [expr {$y + 4.45}]
+            rect poly [expr {$x - 0.25}] [expr {$y - 4.81}] [expr {$x + 0.25}] [expr {$y + 4.45}]
         }
         foreach dx {-3.0 -1.0 1.0 3.0} {
             bank_stack [expr {$x0 + $dx}] $gate_y 1 4
         }
-        bank_rect nwell [expr {$x0 - 6.2}] [expr {$y - 6.3}] [expr {$x0 + 6.2}] [expr {$y + 5.95}]
+        rect nwell [expr {$x0 - 6.2}] [expr {$y - 6.3}] [expr {$x0 + 6.2}] [expr {$y + 5.95}]
         bank_ring nsd nsc [expr {$x0 - 6.0}] [expr {$y - 6.1}] [expr {$x0 + 6.0}] [expr {$y + 5.75}]
-        bank_rect m1 [expr {$stripe(0) - 0.115}] [expr {$y - 5.69}] [expr {$stripe(10) + 0.115}] [expr {$y - 4.68}]
-        bank_rect m1 [expr {$x0 - 2.0}] 1.5 [expr {$x0 + 2.0}] [expr {$y - 5.69}]
-        bank_rect via1 [expr {$x0 - 1.8}] 1.77 [expr {$x0 + 1.8}] 2.03
+        rect m1 [expr {$stripe(0) - 0.115}] [expr {$y - 5.69}] [expr {$stripe(10) + 0.115}] [expr {$y - 4.68}]
+        rect m1 [expr {$x0 - 2.0}] 1.5 [expr {$x0 + 2.0}] [expr {$y - 5.69}]
+        rect via1 [expr {$x0 - 1.8}] 1.77 [expr {$x0 + 1.8}] 2.03
     }
 
     # SWITCHED CAPACITORS
@@ -548,16 +549,16 @@ proc draw_cap_bank {} {
         bank_place $mim($bit) xc${bit}p [expr {-$outer + $plate_half}] $row
         bank_place $mim($bit) xc${bit}n [expr {$outer - $plate_half}] $row h
         set top_half [expr {$size / 2 - 0.3}]
-        bank_rect m4 -$spine_in [expr {$row - $top_half}] [expr {-$outer + 0.8}] [expr {$row + $top_half}]
-        bank_rect m4 [expr {$outer - 0.8}] [expr {$row - $top_half}] $spine_in [expr {$row + $top_half}]
+        rect m4 -$spine_in [expr {$row - $top_half}] [expr {-$outer + 0.8}] [expr {$row + $top_half}]
+        rect m4 [expr {$outer - 0.8}] [expr {$row - $top_half}] $spine_in [expr {$row + $top_half}]
 
         # A to the P-side bottom plate, B to the N-side bottom plate
         set a_y [expr {$row + $strap}]
         set b_y [expr {$row - $strap}]
-        bank_rect m3 [expr {-$inside - 0.3}] [expr {$a_y - 0.5}] -4.05 [expr {$a_y + 0.5}]
-        bank_rect m3 4.05 [expr {$b_y - 0.5}] [expr {$inside + 0.3}] [expr {$b_y + 0.5}]
-        bank_via -4.3 $a_y 2
-        bank_via 4.3 $b_y 2
+        rect m3 [expr {-$inside - 0.3}] [expr {$a_y - 0.5}] -4.05 [expr {$a_y + 0.5}]
+        rect m3 4.05 [expr {$b_y - 0.5}] [expr {$inside + 0.3}] [expr {$b_y + 0.5}]
+        via -4.3 $a_y 2
+        via 4.3 $b_y 2
 
         # The switch is split into two mirrored chains with their nets swapped, so that A and B
         # get the same diffusion area. The generator contacts the first gate at the bottom, and
@@ -579,10 +580,10 @@ proc draw_cap_bank {} {
                 lappend a_stripes [expr {-$x}]
             }
         }
-        foreach x $a_stripes { bank_via $x $a_y 1 }
-        foreach x $b_stripes { bank_via $x $b_y 1 }
-        bank_rect m2 -4.5 [expr {$a_y - 0.2}] [expr {max(0, [tcl::mathfunc::max {*}$a_stripes]) + 0.16}] [expr {$a_y + 0.2}]
-        bank_rect m2 [expr {min(0, [tcl::mathfunc::min {*}$b_stripes]) - 0.16}] [expr {$b_y - 0.2}] 4.5 [expr {$b_y + 0.2}]
+        foreach x $a_stripes { via $x $a_y 1 }
+        foreach x $b_stripes { via $x $b_y 1 }
+        rect m2 -4.5 [expr {$a_y - 0.2}] [expr {max(0, [tcl::mathfunc::max {*}$a_stripes]) + 0.16}] [expr {$a_y + 0.2}]
+        rect m2 [expr {min(0, [tcl::mathfunc::min {*}$b_stripes]) - 0.16}] [expr {$b_y - 0.2}] 4.5 [expr {$b_y + 0.2}]
 
         set top_pads {}
         set bottom_pads {}
@@ -601,7 +602,7 @@ proc draw_cap_bank {} {
             set right [expr {-$left}]
             set y1 [expr {$row + $side * 7.63}]
             set y2 [expr {$row + $side * 7.96}]
-            bank_rect m1 $left [expr {min($y1, $y2)}] $right [expr {max($y1, $y2)}]
+            rect m1 $left [expr {min($y1, $y2)}] $right [expr {max($y1, $y2)}]
             foreach x $taps {
                 bank_stack $x [expr {$row + $side * 7.795}] 1 3
             }
@@ -611,22 +612,22 @@ proc draw_cap_bank {} {
         # contact gets a pad of the metal1 minimum area.
         if {$fingers == 1} {
             foreach x $top_pads {
-                bank_rect m1 [expr {$x - 0.145}] [expr {$row - 7.96}] [expr {$x + 0.145}] [expr {$row - 7.63}]
+                rect m1 [expr {$x - 0.145}] [expr {$row - 7.96}] [expr {$x + 0.145}] [expr {$row - 7.63}]
             }
         }
 
         # floating dummy poly, 0.075 um (poly.4) off the outer diffusion ends
         foreach side {-1 1} {
             set x [expr {$side * ($centre + $chain_half + 0.15)}]
-            bank_rect poly [expr {$x - 0.075}] [expr {$row - 7.63}] [expr {$x + 0.075}] [expr {$row + 7.63}]
+            rect poly [expr {$x - 0.075}] [expr {$row - 7.63}] [expr {$x + 0.075}] [expr {$row + 7.63}]
         }
         bank_ring psd psc -$ring_x [expr {$row - $ring_y}] $ring_x [expr {$row + $ring_y}]
     }
 
     # SUBSTRATE TIES BETWEEN SWITCH RINGS
-    bank_rect m1 -$half_width 39.7 $half_width 40.5
-    bank_rect m1 -$ring_x 39.0 $ring_x 41.1
-    bank_rect m1 -$ring_x 58.0 $ring_x 59.7
+    rect m1 -$half_width 39.7 $half_width 40.5
+    rect m1 -$ring_x 39.0 $ring_x 41.1
+    rect m1 -$ring_x 58.0 $ring_x 59.7
 
     # BIAS RESISTORS
     set resistor_row [expr {[dict get $rows 0] - 8.58}]
@@ -637,61 +638,61 @@ proc draw_cap_bank {} {
             set x [expr {$side * [dict get $resistor_x $bit]}]
             set end [expr {$row - $side * $strap}]
             set contact [expr {$resistor_row - 16.0}]
-            bank_via $x $contact 1
-            bank_rect m2 [expr {$x - 0.15}] [expr {min($contact, $end)}] [expr {$x + 0.15}] [expr {max($contact, $end)}]
-            bank_via $x $end 2
+            via $x $contact 1
+            rect m2 [expr {$x - 0.15}] [expr {min($contact, $end)}] [expr {$x + 0.15}] [expr {max($contact, $end)}]
+            via $x $end 2
             set line [dict get $codeb_y $bit]
-            bank_rect m1 [expr {$x - 0.13}] [expr {$resistor_row + 15.0}] [expr {$x + 0.13}] [expr {$line + 0.16}]
-            bank_via $x $line 1
+            rect m1 [expr {$x - 0.13}] [expr {$resistor_row + 15.0}] [expr {$x + 0.13}] [expr {$line + 0.16}]
+            via $x $line 1
         }
     }
 
     # INVERTERS
     set n_y 82.9
     set p_y 84.8
-    bank_rect nwell -4.3 [expr {$p_y - 0.82}] 4.3 87.0
-    bank_rect nsd -4.0 86.0 4.0 86.41
-    bank_rect li -4.0 86.0 4.0 86.41
-    bank_rect m1 -4.0 86.0 4.0 86.41
-    bank_rect nsc -3.88 86.12 3.88 86.29
-    bank_rect viali -3.88 86.12 3.88 86.29
-    bank_rect via1 -3.8 86.075 3.8 86.335
+    rect nwell -4.3 [expr {$p_y - 0.82}] 4.3 87.0
+    rect nsd -4.0 86.0 4.0 86.41
+    rect li -4.0 86.0 4.0 86.41
+    rect m1 -4.0 86.0 4.0 86.41
+    rect nsc -3.88 86.12 3.88 86.29
+    rect viali -3.88 86.12 3.88 86.29
+    rect via1 -3.8 86.075 3.8 86.335
     foreach bit {0 1 2} {
         set x [dict get $inverter_x $bit]
         bank_place $inverter_n xmin$bit $x $n_y
         bank_place $inverter_p xmip$bit $x $p_y
-        bank_rect poly [expr {$x - 0.25}] [expr {$n_y + 0.45}] [expr {$x + 0.25}] [expr {$p_y - 0.72}]
-        bank_rect m1 [expr {$x - 0.16}] [expr {$n_y + 0.25}] [expr {$x + 0.16}] [expr {$n_y + 0.57}]
+        rect poly [expr {$x - 0.25}] [expr {$n_y + 0.45}] [expr {$x + 0.25}] [expr {$p_y - 0.72}]
+        rect m1 [expr {$x - 0.16}] [expr {$n_y + 0.25}] [expr {$x + 0.16}] [expr {$n_y + 0.57}]
         bank_stack $x [expr {$n_y + 0.41}] 1 3
         set line [dict get $code_y $bit]
-        bank_rect m3 [expr {$x - 0.15}] $line [expr {$x + 0.15}] [expr {$n_y + 0.41}]
-        bank_via $x $line 2
+        rect m3 [expr {$x - 0.15}] $line [expr {$x + 0.15}] [expr {$n_y + 0.41}]
+        via $x $line 2
 
         # output
         set out [dict get $codeb_y $bit]
-        bank_rect m1 [expr {$x - 0.84}] [expr {$n_y - 0.405}] [expr {$x - 0.28}] [expr {$n_y + 0.095}]
-        bank_rect m1 [expr {$x - 0.84}] [expr {$p_y - 0.32}] [expr {$x - 0.28}] [expr {$p_y + 0.68}]
-        bank_rect m1 [expr {$x - 0.84}] [expr {$out - 0.16}] [expr {$x - 0.61}] [expr {$p_y + 0.68}]
-        bank_via [expr {$x - 0.725}] $out 1
+        rect m1 [expr {$x - 0.84}] [expr {$n_y - 0.405}] [expr {$x - 0.28}] [expr {$n_y + 0.095}]
+        rect m1 [expr {$x - 0.84}] [expr {$p_y - 0.32}] [expr {$x - 0.28}] [expr {$p_y + 0.68}]
+        rect m1 [expr {$x - 0.84}] [expr {$out - 0.16}] [expr {$x - 0.61}] [expr {$p_y + 0.68}]
+        via [expr {$x - 0.725}] $out 1
 
         # supplies
-        bank_rect m1 [expr {$x + 0.28}] 76.6 [expr {$x + 0.51}] [expr {$n_y - 0.405}]
-        bank_rect m1 [expr {$x + 0.28}] [expr {$p_y + 0.68}] [expr {$x + 0.51}] 86.2
+        rect m1 [expr {$x + 0.28}] 76.6 [expr {$x + 0.51}] [expr {$n_y - 0.405}]
+        rect m1 [expr {$x + 0.28}] [expr {$p_y + 0.68}] [expr {$x + 0.51}] 86.2
     }
 
     # CODE AND CODEB LINES
     foreach bit {0 1 2} {
         set y [dict get $codeb_y $bit]
-        bank_rect m2 -7.2 [expr {$y - 0.16}] 7.2 [expr {$y + 0.16}]
+        rect m2 -7.2 [expr {$y - 0.16}] 7.2 [expr {$y + 0.16}]
         set y [dict get $code_y $bit]
         set taps [dict get $code_x $bit]
         # Run the full width, so that the N spine crosses the same lines as the P spine.
-        bank_rect m2 -$half_width [expr {$y - 0.185}] $half_width [expr {$y + 0.185}]
+        rect m2 -$half_width [expr {$y - 0.185}] $half_width [expr {$y + 0.185}]
         foreach x $taps {
             set row [dict get $rows $bit]
             set start [expr {$bit == 0 ? $row + 7.795 : $row - 7.795}]
-            bank_rect m3 [expr {$x - 0.15}] $start [expr {$x + 0.15}] $y
-            bank_via $x $y 2
+            rect m3 [expr {$x - 0.15}] $start [expr {$x + 0.15}] $y
+            via $x $y 2
         }
     }
 
@@ -714,20 +715,9 @@ proc draw_cap_bank {} {
     box values 0 0 0 0
 }
 
-proc coupling_rect {layer x1 y1 x2 y2} {
-    set grid 0.005
-    set coords {}
-    foreach value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-                        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {
-        lappend coords [format %.3fum [expr {round($value / $grid) * $grid}]]
-    }
-    box {*}$coords
-    paint $layer
-}
-
 proc coupling_square {layer x y size} {
     set half [expr {$size / 2.0}]
-    coupling_rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
         [expr {$x + $half}] [expr {$y + $half}]
 }
 
@@ -739,7 +729,7 @@ proc coupling_via1 {x y} {
 
 proc coupling_track {x1 x2 y width} {
     set half [expr {$width / 2.0}]
-    coupling_rect m1 [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
+    rect m1 [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
         [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
 }
 
@@ -747,17 +737,17 @@ proc coupling_head {x y pitch width} {
     set half [expr {$width / 2.0 - 0.5}]
     foreach side {-1 1} {
         set center [expr {$x + $side * $pitch / 2.0}]
-        coupling_rect m1 [expr {$center - $half - 0.1}] [expr {$y - 0.4}] \
+        rect m1 [expr {$center - $half - 0.1}] [expr {$y - 0.4}] \
             [expr {$center + $half + 0.1}] [expr {$y + 0.4}]
-        coupling_rect via1 [expr {$center - $half}] [expr {$y - 0.3}] \
+        rect via1 [expr {$center - $half}] [expr {$y - 0.3}] \
             [expr {$center + $half}] [expr {$y + 0.3}]
     }
     set half [expr {($pitch + $width) / 2.0 - 0.4}]
-    coupling_rect m2 [expr {$x - $half}] [expr {$y - 0.4}] [expr {$x + $half}] [expr {$y + 0.4}]
+    rect m2 [expr {$x - $half}] [expr {$y - 0.4}] [expr {$x + $half}] [expr {$y + 0.4}]
 }
 
 proc coupling_pin {name index layer x1 y1 x2 y2} {
-    coupling_rect $layer $x1 $y1 $x2 $y2
+    rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
 }
@@ -919,27 +909,27 @@ proc draw_coupling {} {
             coupling_square via3 $rs($c) $y 0.32
             set plate [expr {$mim_x($c) + $facing($c) * ($plate_edge - 0.6)}]
             set tab [expr {$s * min($k_y, $mim_y + $cap_side / 2.0 - 0.7)}]
-            coupling_rect m4 [expr {$rs($c) + $facing($c) * 0.3}] [expr {$tab - 0.4}] \
+            rect m4 [expr {$rs($c) + $facing($c) * 0.3}] [expr {$tab - 0.4}] \
                 $plate [expr {$tab + 0.4}]
-            coupling_rect m4 [expr {$rs($c) - 0.3}] [expr {min($y, $tab) - 0.4}] \
+            rect m4 [expr {$rs($c) - 0.3}] [expr {min($y, $tab) - 0.4}] \
                 [expr {$rs($c) + 0.3}] [expr {max($y, $tab) + 0.4}]
 
             # near Rs head to its body wire
             set y [expr {$s * $body_y}]
             set target [expr {$s > 0 ? $down($c) : $up($c)}]
             coupling_head $rs($c) $y $rs_pitch $rs_width
-            coupling_rect m2 $rs($c) [expr {$y - $wire / 2.0}] $target [expr {$y + $wire / 2.0}]
+            rect m2 $rs($c) [expr {$y - $wire / 2.0}] $target [expr {$y + $wire / 2.0}]
         }
     }
 
     # BODY WIRES
     foreach c {0 1 2 3} {
-        coupling_rect m2 [expr {$up($c) - $wire / 2.0}] [expr {-$body_y - $wire / 2.0}] \
+        rect m2 [expr {$up($c) - $wire / 2.0}] [expr {-$body_y - $wire / 2.0}] \
             [expr {$up($c) + $wire / 2.0}] $block_top
-        coupling_rect m2 [expr {$down($c) - $wire / 2.0}] [expr {$body_y + $wire / 2.0}] \
+        rect m2 [expr {$down($c) - $wire / 2.0}] [expr {$body_y + $wire / 2.0}] \
             [expr {$down($c) + $wire / 2.0}] [expr {-$block_top}]
         foreach s {1 -1} {
-            coupling_rect m2 [expr {$pin($c) - $wire / 2.0}] [expr {$s * $block_y}] \
+            rect m2 [expr {$pin($c) - $wire / 2.0}] [expr {$s * $block_y}] \
                 [expr {$pin($c) + $wire / 2.0}] [expr {$s * $edge_y}]
         }
     }
@@ -967,7 +957,7 @@ proc draw_coupling {} {
     foreach s {1 -1} {
         foreach strap [list $strap_n $strap_p] y [list $vbn_y $vbp_y] {
             set y [expr {$s * $y}]
-            coupling_rect m1 [expr {-$strap - $bus / 2.0}] [expr {$y - $bus / 2.0}] \
+            rect m1 [expr {-$strap - $bus / 2.0}] [expr {$y - $bus / 2.0}] \
                 [expr {$strap + $bus / 2.0}] [expr {$y + $bus / 2.0}]
             coupling_via1 $strap $y
             coupling_via1 [expr {-$strap}] $y
@@ -976,7 +966,7 @@ proc draw_coupling {} {
     foreach side {1 -1} {
         foreach strap [list $strap_n $strap_p] y [list $vbn_y $vbp_y] {
             set x [expr {$side * $strap}]
-            coupling_rect m2 [expr {$x - $bus / 2.0}] [expr {-$y - $bus / 2.0}] \
+            rect m2 [expr {$x - $bus / 2.0}] [expr {-$y - $bus / 2.0}] \
                 [expr {$x + $bus / 2.0}] [expr {$y + $bus / 2.0}]
         }
     }
@@ -989,15 +979,15 @@ proc draw_coupling {} {
             set far [expr {$near + $rb_dir($c) * $rb_span}]
             coupling_place $rb_cell 90 [expr {($near + $far) / 2.0}] $y xrb$rb_branch($row,$c)
             foreach x [list $near $far] {
-                coupling_rect m1 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
+                rect m1 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
             }
             coupling_via1 $near $y
             if {$rb_bias($c) eq "n"} {
-                coupling_rect m1 [expr {$far - $wire / 2.0}] $y [expr {$far + $wire / 2.0}] [expr {$s * $vbn_y}]
+                rect m1 [expr {$far - $wire / 2.0}] $y [expr {$far + $wire / 2.0}] [expr {$s * $vbn_y}]
             } else {
                 set bus_y [expr {$s * $vbp_y}]
                 coupling_via1 $far $y
-                coupling_rect m2 [expr {$far - $wire / 2.0}] $y [expr {$far + $wire / 2.0}] $bus_y
+                rect m2 [expr {$far - $wire / 2.0}] $y [expr {$far + $wire / 2.0}] $bus_y
                 coupling_via1 $far $bus_y
             }
         }
@@ -1006,7 +996,7 @@ proc draw_coupling {} {
     # TANK WIRES
     foreach s {1 -1} {
         foreach x [list $tank_x [expr {-$tank_x}]] {
-            coupling_rect m3 [expr {$x - $tank / 2.0}] [expr {$s * ($plate_top - 0.5)}] \
+            rect m3 [expr {$x - $tank / 2.0}] [expr {$s * ($plate_top - 0.5)}] \
                 [expr {$x + $tank / 2.0}] [expr {$s * $edge_y}]
         }
     }
@@ -1025,10 +1015,10 @@ proc draw_coupling {} {
             [list [expr {$s * $middle_x - 0.085}] [expr {-$middle_y}] [expr {$s * $middle_x + 0.085}] $middle_y]]
         foreach shape $sides cut $cuts {
             foreach layer {psd li m1} {
-                coupling_rect $layer {*}$shape
+                rect $layer {*}$shape
             }
-            coupling_rect psc {*}$cut
-            coupling_rect mcon {*}$cut
+            rect psc {*}$cut
+            rect mcon {*}$cut
         }
     }
 
@@ -1036,7 +1026,7 @@ proc draw_coupling {} {
     # The I and Q tank bottom plates face each other across the axis. The
     # strip lies in their own metal3 plane, because one on metal4 leaves the
     # plate-to-plate coupling almost untouched.
-    coupling_rect m3 -$middle_x [expr {-$shield / 2.0}] $middle_x [expr {$shield / 2.0}]
+    rect m3 -$middle_x [expr {-$shield / 2.0}] $middle_x [expr {$shield / 2.0}]
     foreach side {-1 1} {
         set x [expr {$side * $middle_x}]
         coupling_via1 $x 0
@@ -1076,41 +1066,21 @@ proc draw_coupling {} {
 
 # CORE AND TOP LEVEL
 
-proc qvco_rect {layer x1 y1 x2 y2} {
-    set coords {}
-    foreach value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-                        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {
-        lappend coords [format %.3fum [expr {round($value / 0.005) * 0.005}]]
-    }
-    box values {*}$coords
-    paint $layer
-}
-
-# Single via centred on (x, y) with its landing pads
-proc qvco_via {x y level} {
-    lassign [lindex {{} {via1 0.26 m1 0.32 m2 0.32} {via2 0.28 m2 0.37 m3 0.5}
-                     {via3 0.32 m3 0.5 m4 0.5}} $level] via size below pad_below above pad_above
-    foreach {layer size} [list $below $pad_below $above $pad_above $via $size] {
-        set half [expr {$size / 2.0}]
-        qvco_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-}
-
 # Via array filling a rectangle, from metal "from" up to metal "to"
 proc qvco_stack {x1 y1 x2 y2 from to} {
     lassign [lsort -real [list $x1 $x2]] x1 x2
     lassign [lsort -real [list $y1 $y2]] y1 y2
     for {set level $from} {$level < $to} {incr level} {
-        qvco_rect m$level $x1 $y1 $x2 $y2
-        qvco_rect m[expr {$level + 1}] $x1 $y1 $x2 $y2
-        qvco_rect via$level [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+        rect m$level $x1 $y1 $x2 $y2
+        rect m[expr {$level + 1}] $x1 $y1 $x2 $y2
+        rect via$level [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
     }
 }
 
 proc qvco_pin {name layer x1 y1 x2 y2} {
     set order {VDD VSS IP IN QP QN TAILI TAILQ VBN VBP VTUNE CODE0 CODE1 CODE2 EN
                BNIP BNIN BPIP BPIN BNQP BNQN BPQP BPQN}
-    qvco_rect $layer $x1 $y1 $x2 $y2
+    rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make [expr {[lsearch -exact $order $name] + 1}]
 }
@@ -1124,10 +1094,10 @@ proc qvco_pullup {cell name x y side vdd_y} {
     identify $name
     select clear
     set source [expr {$x - $side * 0.22}]
-    qvco_rect mcon [expr {$source - 0.085}] [expr {$y - 1.24}] [expr {$source + 0.085}] [expr {$y - 1.07}]
-    qvco_rect m1 [expr {$source - 0.13}] [expr {$vdd_y - 0.16}] [expr {$source + 0.13}] [expr {$y - 0.68}]
-    qvco_rect via1 [expr {$source - 0.13}] [expr {$vdd_y - 0.13}] [expr {$source + 0.13}] [expr {$vdd_y + 0.13}]
-    qvco_via [expr {$x + $side * 0.22}] [expr {$y - 0.18}] 1
+    rect mcon [expr {$source - 0.085}] [expr {$y - 1.24}] [expr {$source + 0.085}] [expr {$y - 1.07}]
+    rect m1 [expr {$source - 0.13}] [expr {$vdd_y - 0.16}] [expr {$source + 0.13}] [expr {$y - 0.68}]
+    rect via1 [expr {$source - 0.13}] [expr {$vdd_y - 0.13}] [expr {$source + 0.13}] [expr {$vdd_y + 0.13}]
+    via [expr {$x + $side * 0.22}] [expr {$y - 0.18}] 1
 }
 
 proc draw_qvco_core {} {
@@ -1170,18 +1140,18 @@ proc draw_qvco_core {} {
 
     # TANK TO THE BANK
     foreach side {-1 1} {
-        qvco_rect m4 [expr {$side * $spine_out}] $jog_low [expr {$side * $trunk_in}] $jog_high
+        rect m4 [expr {$side * $spine_out}] $jog_low [expr {$side * $trunk_in}] $jog_high
         foreach y [list [expr {$pair_top - 0.86}] [expr {$pair_top - 0.46}]] {
-            qvco_rect via3 [expr {$side * ($trunk_in + 0.14)}] $y [expr {$side * ($trunk_out - 0.14)}] [expr {$y + 0.32}]
+            rect via3 [expr {$side * ($trunk_in + 0.14)}] $y [expr {$side * ($trunk_out - 0.14)}] [expr {$y + 0.32}]
         }
     }
 
     # BUSES TO THE CORE EDGES
     foreach side {-1 1} {
-        qvco_rect m2 [expr {$side * $pair_half}] $vdd_low [expr {$side * $half_width}] $vdd_high
+        rect m2 [expr {$side * $pair_half}] $vdd_low [expr {$side * $half_width}] $vdd_high
     }
-    qvco_rect m1 -$half_width $vss_low -$pair_half $vss_high
-    qvco_rect m2 $pair_half $tail_low $half_width $tail_high
+    rect m1 -$half_width $vss_low -$pair_half $vss_high
+    rect m2 $pair_half $tail_low $half_width $tail_high
 
     # PULL-UPS
     set params [sky130::sky130_fd_pr__pfet_01v8_defaults]
@@ -1202,29 +1172,29 @@ proc draw_qvco_core {} {
         set x [expr {$side * ($pull_x - 0.22)}]
         set low [expr {$jog_low + 0.24}]
         set high [expr {$jog_low + 1.19}]
-        qvco_rect m2 [expr {$x - 0.185}] [expr {$pull_y - 0.18}] [expr {$x + 0.185}] $low
-        qvco_via $x $low 2
-        qvco_rect m3 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $high
-        qvco_via $x $high 3
+        rect m2 [expr {$x - 0.185}] [expr {$pull_y - 0.18}] [expr {$x + 0.185}] $low
+        via $x $low 2
+        rect m3 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $high
+        via $x $high 3
     }
     set x [expr {$tail_x + 0.22}]
-    qvco_via $x [expr {$pull_y - 0.18}] 2
-    qvco_rect m3 [expr {$x - 0.2}] $tail_y [expr {$x + 0.2}] [expr {$pull_y - 0.18}]
-    qvco_via $x $tail_y 2
+    via $x [expr {$pull_y - 0.18}] 2
+    rect m3 [expr {$x - 0.2}] $tail_y [expr {$x + 0.2}] [expr {$pull_y - 0.18}]
+    via $x $tail_y 2
 
     # ENABLE
     # EN crosses the pair on metal4 right above the VDD bus, which shields it
     # from the devices below.
-    qvco_rect m4 -$half_width [expr {$vdd_y - 0.25}] [expr {$enable_x + 0.25}] [expr {$vdd_y + 0.25}]
+    rect m4 -$half_width [expr {$vdd_y - 0.25}] [expr {$enable_x + 0.25}] [expr {$vdd_y + 0.25}]
     foreach side {-1 1} {
         set x [expr {$side * $enable_x}]
-        qvco_via $x $vdd_y 3
-        qvco_rect m3 [expr {$x - 0.25}] $vdd_y [expr {$x + 0.25}] $gate_y
-        qvco_via $x $gate_y 2
-        qvco_via $x $gate_y 1
+        via $x $vdd_y 3
+        rect m3 [expr {$x - 0.25}] $vdd_y [expr {$x + 0.25}] $gate_y
+        via $x $gate_y 2
+        via $x $gate_y 1
     }
-    qvco_rect m1 -$enable_x [expr {$gate_y - 0.115}] -$pull_x [expr {$gate_y + 0.115}]
-    qvco_rect m1 $tail_x [expr {$gate_y - 0.115}] $enable_x [expr {$gate_y + 0.115}]
+    rect m1 -$enable_x [expr {$gate_y - 0.115}] -$pull_x [expr {$gate_y + 0.115}]
+    rect m1 $tail_x [expr {$gate_y - 0.115}] $enable_x [expr {$gate_y + 0.115}]
 
     select clear
     box values 0 0 0 0
@@ -1254,23 +1224,23 @@ proc qvco_link {s names core_y} {
 
     foreach side {-1 1} nbody {BNP BNN} pbody {BPP BPN} {
         # tank
-        qvco_rect m3 [expr {$side * ($tank_pin + $tank / 2.0)}] [expr {$s * $edge}] \
+        rect m3 [expr {$side * ($tank_pin + $tank / 2.0)}] [expr {$s * $edge}] \
             [expr {$side * $trunk_in}] [expr {$s * $tank_top}]
-        qvco_rect m3 [expr {$side * $trunk_out}] [expr {$s * $tank_top}] \
+        rect m3 [expr {$side * $trunk_out}] [expr {$s * $tank_top}] \
             [expr {$side * $trunk_in}] [expr {$s * $core_y}]
 
         # NMOS body on metal3, held 1.2 um off the tank
         set from [expr {$side * $nbody_from}]
         set pin [expr {$side * $nbody_pin}]
-        qvco_rect m3 [expr {$from - $stub / 2.0}] [expr {$s * $nbody_low}] \
+        rect m3 [expr {$from - $stub / 2.0}] [expr {$s * $nbody_low}] \
             [expr {$from + $stub / 2.0}] [expr {$s * $core_y}]
-        qvco_rect m3 [expr {$pin - $side * $wire / 2.0}] [expr {$s * $nbody_low}] \
+        rect m3 [expr {$pin - $side * $wire / 2.0}] [expr {$s * $nbody_low}] \
             [expr {$from + $side * $stub / 2.0}] [expr {$s * $nbody_high}]
-        qvco_rect m3 [expr {$pin - $wire / 2.0}] [expr {$s * ($edge + 0.2)}] \
+        rect m3 [expr {$pin - $wire / 2.0}] [expr {$s * ($edge + 0.2)}] \
             [expr {$pin + $wire / 2.0}] [expr {$s * $nbody_high}]
-        qvco_rect via2 [expr {$pin - 0.14}] [expr {$s * ($drop_y - 0.14)}] \
+        rect via2 [expr {$pin - 0.14}] [expr {$s * ($drop_y - 0.14)}] \
             [expr {$pin + 0.14}] [expr {$s * ($drop_y + 0.14)}]
-        qvco_rect m2 [expr {$pin - $wire / 2.0}] [expr {$s * $edge}] \
+        rect m2 [expr {$pin - $wire / 2.0}] [expr {$s * $edge}] \
             [expr {$pin + $wire / 2.0}] [expr {$s * ($drop_y + 0.2)}]
         qvco_pin $port($nbody) m3 [expr {$pin - $wire / 2.0}] [expr {$s * ($edge + 1.4)}] \
             [expr {$pin + $wire / 2.0}] [expr {$s * ($edge + 2.4)}]
@@ -1278,13 +1248,13 @@ proc qvco_link {s names core_y} {
         # PMOS body on metal2, across the NMOS body and the tank
         set from [expr {$side * $pbody_from}]
         set pin [expr {$side * $pbody_pin}]
-        qvco_rect m3 [expr {$from - $stub / 2.0}] [expr {$s * ($pbody_y - 0.165)}] \
+        rect m3 [expr {$from - $stub / 2.0}] [expr {$s * ($pbody_y - 0.165)}] \
             [expr {$from + $stub / 2.0}] [expr {$s * $core_y}]
-        qvco_rect via2 [expr {$from - 0.14}] [expr {$s * ($pbody_y - 0.14)}] \
+        rect via2 [expr {$from - 0.14}] [expr {$s * ($pbody_y - 0.14)}] \
             [expr {$from + 0.14}] [expr {$s * ($pbody_y + 0.14)}]
-        qvco_rect m2 [expr {$from + $side * $wire / 2.0}] [expr {$s * ($pbody_y - $wire / 2.0)}] \
+        rect m2 [expr {$from + $side * $wire / 2.0}] [expr {$s * ($pbody_y - $wire / 2.0)}] \
             [expr {$pin - $side * $wire / 2.0}] [expr {$s * ($pbody_y + $wire / 2.0)}]
-        qvco_rect m2 [expr {$pin - $wire / 2.0}] [expr {$s * $edge}] \
+        rect m2 [expr {$pin - $wire / 2.0}] [expr {$s * $edge}] \
             [expr {$pin + $wire / 2.0}] [expr {$s * ($pbody_y + $wire / 2.0)}]
         qvco_pin $port($pbody) m2 [expr {$pin - $wire / 2.0}] [expr {$s * ($edge + 2.6)}] \
             [expr {$pin + $wire / 2.0}] [expr {$s * ($edge + 3.6)}]
@@ -1350,7 +1320,7 @@ proc draw_qvco {} {
         set reach($net) [expr {max($reach($net), $core_y + $high)}]
     }
     foreach {net x width} $trunks {
-        qvco_rect m3 [expr {$x - $width / 2.0}] -$reach($net) [expr {$x + $width / 2.0}] $reach($net)
+        rect m3 [expr {$x - $width / 2.0}] -$reach($net) [expr {$x + $width / 2.0}] $reach($net)
     }
     foreach s {1 -1} {
         foreach {net layer low high labelled} $feeds {
@@ -1359,9 +1329,9 @@ proc draw_qvco {} {
             set y1 [expr {$s * ($core_y + $low)}]
             set y2 [expr {$s * ($core_y + $high)}]
             set end [expr {$labelled ? $left : $x - $half}]
-            qvco_rect $layer $end $y1 -$core_half $y2
+            rect $layer $end $y1 -$core_half $y2
             if {$high - $low < 0.4} {
-                qvco_via $x [expr {($y1 + $y2) / 2.0}] 2
+                via $x [expr {($y1 + $y2) / 2.0}] 2
             } else {
                 qvco_stack [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 \
                     [expr {min($level($layer), 3)}] [expr {max($level($layer), 3)}]
@@ -1373,14 +1343,14 @@ proc draw_qvco {} {
     }
 
     # VSS to the coupling ring
-    qvco_rect m1 [expr {$trunk_x(VSS) - $trunk_half(VSS)}] -0.3 -$coupling_x 0.3
+    rect m1 [expr {$trunk_x(VSS) - $trunk_half(VSS)}] -0.3 -$coupling_x 0.3
     qvco_stack [expr {$trunk_x(VSS) - $trunk_half(VSS)}] -0.3 [expr {$trunk_x(VSS) + $trunk_half(VSS)}] 0.3 1 3
 
     # TAILS
     foreach s {1 -1} name {TAILI TAILQ} {
         set y1 [expr {$s * ($core_y + 6.24)}]
         set y2 [expr {$s * ($core_y + 7.44)}]
-        qvco_rect m2 $core_half $y1 $coupling_x $y2
+        rect m2 $core_half $y1 $coupling_x $y2
         qvco_pin $name m2 [expr {$coupling_x - 0.5}] $y1 $coupling_x $y2
     }
 

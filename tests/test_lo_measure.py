@@ -29,6 +29,11 @@ def write_lo(path, lag_deg, amplitude_i=0.8, amplitude_q=0.8, frequency=FREQUENC
         "v(qn)": 0.9 - amplitude_q / 4 * np.sin(phase - lag),
     }
     columns.update(extra(time) if extra else {})
+    return write_columns(path, time, columns)
+
+
+def write_columns(path, time, columns):
+    """A wrdata file with a header row, as the testbenches write it."""
     names = ["time"] + list(columns)
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
@@ -172,13 +177,7 @@ def write_track(path, lag_at, frequency=FREQUENCY, duration=14e-9, amplitude=0.8
         "v(qp)": 0.9 + amplitude / 4 * np.sin(phase - lag),
         "v(qn)": 0.9 - amplitude / 4 * np.sin(phase - lag),
     }
-    names = ["time"] + list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for index, instant in enumerate(time):
-            values = [instant] + [columns[name][index] for name in names[1:]]
-            handle.write(" ".join(f"{value:.9e}" for value in values) + "\n")
-    return path
+    return write_columns(path, time, columns)
 
 
 @pytest.mark.parametrize("start, rate, expected", [
@@ -251,12 +250,7 @@ def write_coupling(path, conductance, transadmittance, drive, frequency=FREQUENC
         "v(p)": 1.2 + tank.real / 2, "v(n)": 1.2 - tank.real / 2,
         "v(dp)": 1.2 + other.real / 2, "v(dn)": 1.2 - other.real / 2,
     }
-    names = ["time"] + list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for index, instant in enumerate(time):
-            handle.write(" ".join(f"{value:.9e}" for value in [instant] + [columns[name][index] for name in names[1:]]) + "\n")
-    return path
+    return write_columns(path, time, columns)
 
 
 @pytest.mark.parametrize("lag", [-50.0, 20.0])
