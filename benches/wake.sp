@@ -19,10 +19,10 @@ xsur vdd vddb 0 ibias_source vtune vtune_src ip in qp qn ref enable rst_n code0 
 * A high time of 15.425 ns stalls ngspice at the second rising edge, so
 * 15.4 ns is used.
 vref ref_b 0 pulse({vdd} 0 10n 0.2n 0.2n 15.4n 31.25n)
-venable enable_b 0 pwl(0 {vdd} 42.25n {vdd} 42.45n 0 480n 0 480.2n {vdd}
-+ 1495.35n {vdd} 1495.55n 0 1895n 0 1895.2n {vdd}
-+ 1917.25n {vdd} 1917.45n 0 4137.5n 0 4137.7n {vdd}
-+ 4167.25n {vdd} 4167.45n 0)
+venable enable_b 0 pwl(0 {vdd} 42.25n {vdd} 42.45n 0 450n 0 450.2n {vdd}
++ 1495.35n {vdd} 1495.55n 0 1830n 0 1830.2n {vdd}
++ 1854.75n {vdd} 1854.95n 0 4075n 0 4075.2n {vdd}
++ 4104.75n {vdd} 4104.95n 0)
 vrst rst_n_b 0 0
 vc0 code0_b 0 0
 vc1 code1_b 0 0
@@ -31,8 +31,8 @@ vc2 code2_b 0 0
 * BENCH SWITCHES
 * IBIAS is opened for the third wake-up and the tanks are damped by 30 Ohm for
 * the fourth, so that neither core can start.
-vbias_on bias_on 0 pwl(0 1 1905n 1 1905.2n 0 4147.5n 0 4147.7n 1)
-vdamp_on damp_on 0 pwl(0 0 4147.5n 0 4147.7n 1)
+vbias_on bias_on 0 pwl(0 1 1840n 1 1840.2n 0 4085n 0 4085.2n 1)
+vdamp_on damp_on 0 pwl(0 0 4085n 0 4085.2n 1)
 sibias ibias_source ibias bias_on 0 bench_switch
 sdamp_i ip in damp_on 0 damp_switch
 sdamp_q qp qn damp_on 0 damp_switch
@@ -48,7 +48,9 @@ xnoise_q qp qn noise_q
 
 * INTEGRATION
 * Trapezoidal integration reads the phase as well as Gear at half the step
-* count, which keeps this run within 10 CPU minutes on the extracted core.
+* count. ngspice cuts trtol from 7 to 1 when XSPICE devices such as the
+* co-simulated sequencer are present, which more than doubles the run time at
+* ff, so the control section sets it back to 7, as in the quad testbench.
 .option method=trap klu
 
 * IP AND SEQUENCER
@@ -60,6 +62,7 @@ set wr_singlescale
 set wr_vecnames
 * Six digits would give time steps of 10 ps past 1 us.
 set numdgt=12
+set xtrtol=7
 
 * JUNCTION NODES, TAILS AND BODY-BIAS CURRENTS
 set nodes = ( v(ip) v(in) v(qp) v(qn) v(vdd) v(xcore.taili) v(xcore.tailq) )
@@ -69,7 +72,7 @@ set currents = ( @m.xcore.xbias.xmtli.msky130_fd_pr__nfet_01v8[id] @m.xcore.xbia
 set currents = ( $currents @m.xcore.xbias.xmpbn.msky130_fd_pr__pfet_01v8[id] @r.xcore.xbias.xrvbn.rbody[i] )
 set currents = ( $currents @m.xcore.xbias.xmsbp.msky130_fd_pr__nfet_01v8[id] @r.xcore.xbias.xrvbp.rbody[i] )
 save $nodes $currents v(enable) v(ready) v(timeout) i(vdd)
-tran 1n 6390n
+tran 1n 6330n
 let half = @vdd[dc] / 2
 
 * RUNNING SUPPLY CURRENT
@@ -77,9 +80,9 @@ let half = @vdd[dc] / 2
 * A failed meas keeps the old value, so ready_at starts out of range.
 let ready_at = -1
 meas tran ready_at when v(ready)=$&half rise=1
-if ready_at > 0 and ready_at < 460n
+if ready_at > 0 and ready_at < 430n
   let from = ready_at + 20n
-  meas tran idd_run avg i(vdd) from=$&from to=475n
+  meas tran idd_run avg i(vdd) from=$&from to=445n
   let idd_run_ma = -1e3 * idd_run
   echo "idd_run_ma = $&idd_run_ma"
 end

@@ -27,10 +27,12 @@ vc1 code1_b 0 0
 vc2 code2_b 0 0
 
 * KICK TRAIN OF THE FIRST WAKE-UP
-* 3 mA for 30 ps into the I tank every 4 ns through the tail ramp. The
+* 0.3 mA for 30 ps into the I tank every 4 ns through the tail ramp. The
 * ringing after a kick decays while the loop gain is below 1 and grows once it
 * is above, so the first kick whose ringing grows marks the loop gain passing 1.
-ikick in ip pulse(0 3m 100n 10p 10p 30p 4n)
+* Each kick moves the running I swing by about 1%, so the kicks that come after
+* the start barely move the phase at READY.
+ikick in ip pulse(0 0.3m 100n 10p 10p 30p 4n)
 
 * WRONG-MODE DRIVE OF THE SECOND WAKE-UP
 * Currents into both tanks at the tank frequency with Q leading I by a quarter
@@ -52,7 +54,9 @@ xnoise_q qp qn noise_q
 
 * INTEGRATION
 * Trapezoidal integration reads the phase as well as Gear at half the step
-* count, which keeps this run within 10 CPU minutes on the extracted core.
+* count. ngspice cuts trtol from 7 to 1 when XSPICE devices such as the
+* co-simulated sequencer are present, which more than doubles the run time at
+* ff, so the control section sets it back to 7, as in the quad testbench.
 .option method=trap klu
 
 * IP AND SEQUENCER
@@ -64,6 +68,7 @@ set wr_singlescale
 set wr_vecnames
 * Six digits would give time steps of 1 ps past 100 ns.
 set numdgt=12
+set xtrtol=7
 save v(ip) v(in) v(qp) v(qn) v(enable) v(ready) v(timeout) v(bias_en)
 
 * KICKED WAKE-UP: WHERE THE LOOP GAIN PASSES 1

@@ -38,7 +38,9 @@ Findings on the plan
      - Band at tt set to 2.20 to 2.70 GHz, varactor about 5%, overlap of 40%
        of a step.
      - tune bench at every corner (coverage and overlap rows), crossings run
-     - tune rows met at tt, ss, ff; crossings not run
+     - covered: tune rows met on the extracted core at tt, ss and ff
+       (CI run of 7bb3b29: fmin 2.253 GHz at ff, fmax 2.671 GHz at ss), and at the five crossings (2.115 to 2.273 GHz and 2.606 to
+       2.768 GHz)
    * - 3
      - At 0.7 mA a device the loop gain at tt was 0.9 to 1.3, and at ss,
        1.7 V, 0 C the pairs needed 1.60 to 1.77 V, so the tail fell into
@@ -48,7 +50,7 @@ Findings on the plan
        Vdsat near 0.1 V, loop gain of 2 or more at ss.
      - startup bench (rows startup_tail_margin and startup_loop_gain), wake and
        quad benches at ss
-     - open: loop gain 1.86 at ff, met at tt and ss
+     - open: loop gain 1.94 at ff (schematic blocks), met at tt and ss
    * - 4
      - 0.14% of core-to-core mismatch gives 3 to 4 degrees, not the 1.5 booked,
        and the mismatch row then fails one sample in 20.
@@ -57,8 +59,9 @@ Findings on the plan
        inverted path on the body side, sensitivity measured.
      - sensitivity run (2 fF on one tank node, degrees per femtofarad), quad
        bench with mismatch, extracted quad bench
-     - sensitivity run at tt: -0.82 deg/fF; extracted bench open (layout not
-       built)
+     - covered: sensitivity run on the extracted core at tt, -0.41 deg/fF on a
+       tank node; quadrature_mismatch on the extracted core, worst 2.48 deg
+       of twenty samples at tt and ss (CI run of 7bb3b29)
    * - 5
      - REF kept clocking the sequencer in power-down, and two flip-flops alone
        draw more than 200 nA at ff. Logic in co-simulation draws no current.
@@ -109,7 +112,8 @@ Findings on the plan
      - The drawn core's configuration carries one short row, faults aim at
        short benches, and no run exceeds 10 CPU minutes.
      - CI time of each configuration, recorded in the README
-     - 52 CPU minutes today; open until the faults and layout are built
+     - 32.0 minutes on 8 cores, 198 CPU minutes (CI run of 7bb3b29);
+       longest single run: the wake-up testbench at ff
 
 Cases from a second review
 --------------------------
@@ -131,8 +135,10 @@ Cases from a second review
      - The drawn core's configuration (kind analog) must run the tune and quad
        benches on the extracted qvco at every corner, with the coverage,
        quadrature and swing rows.
-     - tune and quad benches in the drawn core's configuration
-     - open (layout not built, listed as pending)
+     - every testbench of ``signoff/intaq.toml`` on the extracted qvco, and
+       the core testbench in ``signoff/qvco.toml``
+     - covered: quad and tune rows met on the extracted core at tt, ss and ff
+       (CI run of 7bb3b29)
    * - 12
      - With no oscillation the hold and replica nodes settle together, so the
        comparator's own offset decides DET, and in about half of the parts
@@ -167,7 +173,8 @@ Cases from the review of the first cut
        The quadrature error comes from the settled wanted-sense run.
      - quad and tune testbenches (rows sense and sense_mismatch), departure
        tests in ``tests/test_lo_measure.py``
-     - covered: @@R13
+     - covered: slowest departure 8.7 deg/ns over all codes, tuning ends,
+       corners and samples, no point in the wrong sense (CI run of 7bb3b29)
    * - 14
      - READY follows amplitude alone, and a start in the wrong sense decays
        slowly, so a wake-up could raise READY with Q leading I.
@@ -177,7 +184,9 @@ Cases from the review of the first cut
        sequencer run to READY. A second wake-up starts from another noise seed.
      - wake_sense testbench, rows wake_sense_driven, wake_sense_function,
        wake_sense_phase and wake_sense_time at tt, ss and ff
-     - covered: @@R14
+     - covered: the drive leaves Q leading I (lag 270.8, 270.3 and 269.3 deg at tt,
+       ss and ff), and READY follows within 281.1 ns with at most 1.18 deg of
+       error (CI run of 7bb3b29)
    * - 15
      - ENABLE is asynchronous to REF, so a rise while REF is high gave the
        synchroniser a runt CLK pulse, and DET_EN cut STROBE's first and last
@@ -187,7 +196,9 @@ Cases from the review of the first cut
        CLK. STROBE comes from a dlclkp on CLK gated by DET_EN.
      - wake testbench with ENABLE rising while REF is high (first wake-up) and
        while it is low (second), sleep testbench with REF running at ff
-     - covered: @@R15
+     - covered: both wake-ups reach READY at tt, ss and ff, and the
+       power-down current at ff is 45.2 nA with REF running (CI run of
+       7bb3b29)
    * - 16
      - The junction shares were divided by a fixed 1.0 mA while each tail
        carried 1.35 mA.
@@ -199,7 +210,9 @@ Cases from the review of the first cut
      - No testbench printed the body bias that the specification sets.
      - The startup testbench prints VBN and VDD - VBP at every corner.
      - rows startup_body_bias_n and startup_body_bias_p (0.2 to 0.4 V)
-     - covered: @@R17
+     - covered: VBN 0.290 V and VDD - VBP 0.306 V at tt, within 0.2 to 0.4 V at
+       tt, ss and ff (schematic blocks, CI run of 7bb3b29); 0.418 and 0.420 V
+       at the crossing ff_passives_high, listed as pending
    * - 18
      - The drawn cell carried ideal wire loads, p-well stand-ins and well
        diodes that LVS refuses or cannot find.
@@ -220,7 +233,8 @@ Cases from the review of the first cut
        is compared with the DC currents of the VBN and VBP generators.
      - rows junction and junction_wakeup, figure wake.junction_check_pct,
        known-answer tests against ngspice diode currents
-     - covered: @@R19
+     - covered: the body conduction differs from the generators' DC currents by
+       at most 0.14% of the tail (wake testbench at ss, CI run of 7bb3b29)
    * - 20
      - The inverted I-to-Q crossing lengthened only the Q core's body wires.
      - A dummy crossing of the same shape is drawn on the I side. The
@@ -229,7 +243,10 @@ Cases from the review of the first cut
        removes the 1.35 fF that the I and Q tank plates had across it.
      - extracted capacitances in the README, sensitivity run, quadrature and
        quadrature_mismatch rows on the extracted core
-     - covered: @@R20
+     - covered: extracted tank nodes within 0.35 fF and body nets within 0.40 fF
+       between the cores; body node -0.041 deg/fF against -0.41 deg/fF on a
+       tank node (sensitivity run on the extracted core at tt); mismatch
+       worst 2.48 deg keeps 50% of its 5 deg limit
    * - 21
      - With qvco drawn, the signoff netlist holds one flat extracted qvco, so
        a model fitted on schematic blocks misses 10 to 20 fF of tank wiring,
@@ -244,7 +261,8 @@ Cases from the review of the first cut
      - ``tests/faults/coupling_sense.patch`` patches the schematic and the
        drawn crossing together.
      - [[fault]] in ``signoff/intaq.toml`` that must fail the quadrature row
-     - covered: @@R22
+     - covered: the fault fails the quadrature row (faults check of the CI run
+       of 7bb3b29)
    * - 23
      - The coupling was two to five times weaker than planned (m about 0.04 to
        0.08 against 0.2), which raised the layout sensitivity, the mismatch

@@ -95,7 +95,19 @@ Simulator stalls
   every run. On the extracted core the wake-up testbenches took 14 to over 15
   CPU minutes with Gear at tt. They now set trapezoidal integration in their
   own decks, as the quad, tune and core testbenches do, which halves the step
-  count for the same phase accuracy.
+  count for the same phase accuracy. At ff the wake-up testbench still took
+  11.3 CPU minutes and the wrong-sense testbench 10.9. Two causes were found.
+  Every 50 ps noise sample is a breakpoint, and ngspice cuts trtol from 7 to 1
+  whenever an XSPICE device (here the co-simulated sequencer) is present
+  ("Reducing trtol to 1 for xspice 'A' devices"). With noise samples 100 ps
+  apart, running windows cut to what the junction window and READY at ss
+  need, and ``set xtrtol=7`` in the control section, the two runs took 4.3
+  and 4.0 CPU minutes at ff, with the figures within 0.01 degrees and 0.0005%
+  of the trtol 1 run for the wake-up testbench.
+- The kicked start of the wrong-sense testbench read 1.42 degrees at READY
+  with trtol 7 and 0.94 with trtol 1, because its 3 mA kicks went on into the
+  running oscillation until 16 ns before READY and moved the I swing by about
+  10% each. The kicks are now 0.3 mA.
 - With the kit's pw2dn diodes on the p-well bodies, the time step stalled a
   few nanoseconds after BIAS_EN fell, with every diode still reverse biased.
   ps2dn in their place stalled the same way, and a 20 Ohm deep n-well tap in
@@ -208,3 +220,14 @@ Testbench defects found on the extracted runs
 - The detector testbench stepped at 5 ps with Gear for 900 ns, more than 10 CPU
   minutes on the extracted core. It now runs trapezoidal at 10 ps while the
   core runs and 50 ps with the tanks damped (3.6 CPU minutes at tt).
+
+Body bias at the resistor corner
+--------------------------------
+
+At the crossing ff_passives_high (ff devices, res and cap high, 1.9 V, 70 C)
+the startup testbench reads VBN at 0.418 V and VDD - VBP at 0.420 V, against
+0.2 to 0.4 V in the project rows (0.28 V at ff and 0.30 V at ss). Each
+generator drives a current mirrored from IBIAS into a res_high_po, so the bias
+follows the resistor corner. No fix is made yet, and the case stays open in
+the pending list. A generator current set by a resistor of the same kind would
+cancel the spread.

@@ -32,44 +32,99 @@ the core up from power-down and raise READY.
 
 ## Results
 
-Every figure comes from the schematics with estimated wire loads and junction
-areas; no layout is drawn yet. All figures below come from one run of `signoff run signoff/intaq.toml` on
-this revision (schematic netlists, 9.7 minutes on 8 cores). The typical column
-is tt, 1.8 V, 27 C; the worst column is the worst of tt, ss (1.7 V, 0 C) and
-ff (1.9 V, 70 C), or of the ten fixed-seed mismatch samples where the row asks
-for them.
+All figures below come from one run of `.ci/run` on a clean clone of this
+revision (7bb3b29, `HOME= .ci/run`, 32.0 minutes on 8 cores). Every testbench simulates the extracted qvco core with the
+schematic bias, detector and comparator, except startup and coupling, which
+build one core from the schematic lc_pair and cap_bank (marked schematic).
+signoff labels every row of `signoff/intaq.toml` "on the schematic" because
+those other blocks are not drawn, while the qvco in each deck is Magic's
+extraction. The
+typical column is tt, 1.8 V, 27 C. The worst column is the worst of tt, ss
+(1.7 V, 0 C, res and cap high) and ff (1.9 V, 70 C, res and cap low), or of
+the ten fixed-seed mismatch samples at tt and ss where the row asks for them.
 
 | Figure | Testbench | tt | Worst | Limit |
 |---|---|---|---|---|
-| Lowest frequency over codes and tuning | tune | 2.184 GHz | 2.260 GHz (ff) | at most 2.36 GHz |
-| Highest frequency over codes and tuning | tune | 2.697 GHz | 2.626 GHz (ss) | at least 2.52 GHz |
-| Least overlap of adjacent codes | tune | 52.5 MHz | 46.5 MHz (ss) | at least 0 |
-| Points with Q not lagging I, after a wrong-sense kick | tune | 0 | 0 | 0 |
-| Quadrature error, worst code | quad | 0.65 deg | 0.81 deg (ss) | at most 3 deg |
-| Quadrature error under mismatch | quad | | 3.15 deg (ss, sample 4) | at most 5 deg |
-| Differential swing, code 7 | quad | 1214 mVpp | 1198 mVpp (ss) | at least 400 mVpp |
-| I/Q amplitude imbalance | quad | 0.13% | 0.13% (ss) | at most 3% (stretch) |
-| Bulk junction current, share of the tail | quad | 0.00001% | 0.0005% (ff) | at most 1% |
+| Lowest frequency over codes and tuning | tune | 2.200 GHz | 2.253 GHz (ff) | at most 2.36 GHz |
+| Highest frequency over codes and tuning | tune | 2.712 GHz | 2.671 GHz (ss) | at least 2.52 GHz |
+| Least overlap of adjacent codes | tune | 51.8 MHz | 41.6 MHz (ss) | at least 0 |
+| Points with Q not lagging I (sense runs) | tune | 0 | 0 | 0 |
+| Quadrature error, worst code | quad | 1.35 deg | 1.46 deg (ff) | at most 3 deg |
+| Quadrature error under mismatch | quad | | 2.48 deg (tt, sample 1) | at most 5 deg |
+| Codes with Q not lagging I under mismatch | quad | | 0 | 0 |
+| Slowest departure from the wrong sense | quad, tune | 8.71 deg/ns | 8.71 deg/ns (tune, tt) | at least 1 deg/ns |
+| Differential swing, least code | quad | 1263 mVpp | 1212 mVpp (ss) | at least 400 mVpp |
+| I/Q amplitude imbalance | quad | 0.55% | 0.59% (ff) | at most 3% (stretch) |
+| Bulk junction current, share of the tail | quad | 0.00003% | 0.001% (ff) | at most 1% |
 | Whole circuit wakes with READY and no TIMEOUT | wake | 1 | 1 | 1 |
-| ENABLE to READY | wake | 218 ns | 218 ns (ss) | at most 500 ns |
-| Quadrature error at READY | wake | 0.06 deg | 0.06 deg (tt) | at most 3 deg |
-| Peak junction current over the wake-up run | wake | 0.0007% | 0.002% (ff) | at most 1% |
-| Supply current, running | wake | 2.93 mA | | at most 4.5 mA |
-| Supply current, power-down | sleep | 15.8 nA | 45.6 nA (ff) | at most 200 nA |
+| ENABLE to READY | wake | 249.5 ns | 280.8 ns (ss) | at most 500 ns |
+| Quadrature error at READY | wake | 0.89 deg | 1.14 deg (ff) | at most 3 deg |
+| Peak junction current over the wake-up run | wake | 0.0002% | 0.002% (ff) | at most 1% |
+| Body conduction against the VBN and VBP currents | wake | 0.058% | 0.14% (ss) | printed, no row |
+| Supply current, running | wake | 3.56 mA | | at most 4.5 mA |
+| Wrong-sense drive leaves Q leading I (lag at its end) | wake_sense | 1 (270.8 deg) | 1 (269.3 deg, ff) | 1 |
+| Three starts wake with READY, order I+, Q+, I-, Q- | wake_sense | 1 | 1 | 1 |
+| ENABLE to READY, worst of the three starts | wake_sense | 249.7 ns | 281.1 ns (ss) | at most 500 ns |
+| Quadrature error at READY, worst of the three starts | wake_sense | 1.04 deg | 1.18 deg (ff) | at most 3 deg |
+| Supply current, power-down | sleep | 7.2 nA | 45.2 nA (ff) | at most 200 nA at ff |
 | Nodes whose power-down level depends on the start | sleep | 0 | 0 | 0 |
-| Phase noise at 1 MHz, Leeson estimate | noise | -117.9 dBc/Hz | -116.6 dBc/Hz (ff) | at most -110 (stretch) |
-| Tail Vds - Vdsat, code 7 | startup | 0.27 V | 0.06 V (ss) | at least 0 |
-| Loop gain (gm_n + gm_p) Rp/2, code 7 | startup | 2.06 | 1.86 (ff) | at least 2, open |
-| Detector and comparator: DET with the core running, idle, sink margin | detect | 1, 0, 0.24 V | 1, 0, 0.17 V (ff) | 1, 0, at least 0 |
+| Phase noise at 1 MHz, Leeson estimate | noise | -117.3 dBc/Hz | -116.6 dBc/Hz (ff) | at most -110 (stretch) |
+| Detector and comparator: DET running, idle, sink margin | detect | 1, 0, 0.25 V | 1, 0, 0.18 V (ff) | 1, 0, at least 0 |
+| Tail Vds - Vdsat, code 7 (schematic) | startup | 0.24 V | 0.043 V (ss) | at least 0 |
+| Loop gain (gm_n + gm_p) Rp/2, code 7 (schematic) | startup | 2.11 | 1.94 (ff) | at least 2, open |
+| VBN (schematic) | startup | 0.290 V | 0.281 V (ff), 0.297 V (ss) | 0.2 to 0.4 V |
+| VDD - VBP (schematic) | startup | 0.306 V | 0.285 V (ff), 0.325 V (ss) | 0.2 to 0.4 V |
+| Quadrature error of qvco alone, code 4 | core (`signoff/qvco.toml`) | 0.97 deg | 1.24 deg (ff) | at most 3 deg |
 
-A recorded run outside every row, `signoff sim signoff/intaq.toml sensitivity
---corner tt`, adds 2 fF to IP and reads a lag shift of -0.82 deg/fF at code 0
-(-0.66 at code 4, -0.54 at code 7). The budget of 1.4 fF of core-to-core
-mismatch for the drawn core therefore costs about 1.2 degrees.
+The crossings of the specification's ranges (ss and ff at the other supply
+and temperature, and passives against transistors) are recorded in
+`doc/crossings.rst`.
 
-The real-number model, the sequencer testbench, the OpenROAD flow, the drawn
-core and the planted faults are not built yet. They and the loop gain at ff
-stand in `signoff/pending`, which `signoff run` and CI print.
+## The drawn core
+
+`layout/qvco.tcl` draws qvco in Magic: the lc_pair and cap_bank cells, one
+core cell holding both, the coupling cell with the eight MIMs and their Rs and
+Rb, and the top cell that places the core cell twice, mirrored about the
+coupling cell. Each NMOS sits in its own p-well in deep n-well and each PMOS in
+its own n-well, with guard rings and floating poly dummies at the ends of
+every finger row. The inverted I-to-Q crossing lies on the body side of the
+coupling capacitors, with an equal dummy crossing on the I side, and a VSS
+strip on metal3 runs along the axis between the I and Q tank plates.
+`make layout` builds it under `build/layout`, and `signoff/qvco.toml` checks
+DRC, LVS and the short `core` testbench on its extraction.
+
+![qvco layout](doc/qvco_layout.png)
+
+The plot is made from the built layout by `make layout-plot`
+(`scripts/layout_png.py`). Extracted capacitance of the matched nets, from the
+`pex` check of the same run, against an aim of 0.6 fF between the cores:
+
+| Net pair | I core | Q core | Difference |
+|---|---|---|---|
+| IP / QP | 277.77 fF | 278.13 fF | -0.35 fF |
+| IN / QN | 277.96 fF | 277.61 fF | +0.35 fF |
+| BNIP / BNQP | 64.19 fF | 64.24 fF | -0.04 fF |
+| BNIN / BNQN | 63.59 fF | 63.65 fF | -0.07 fF |
+| BPIP / BPQP | 77.35 fF | 77.75 fF | -0.40 fF |
+| BPIN / BPQN | 79.35 fF | 79.51 fF | -0.16 fF |
+
+The direct capacitance between IP and QP (and between IN and QN) is 0.013 fF
+with the axis strip, against 1.35 fF without it.
+
+The coupling testbench drives one coupling branch into a biased lc_pair
+(schematic, tt, `signoff sim signoff/intaq.toml coupling --corner tt` on
+revision 7bb3b29). It reads m = 0.157 with the coupling current lagging the
+ideal by 52.0 degrees, against 0.069 at 69 degrees in the first cut. The
+sensitivity run on the extracted core at tt (`signoff sim
+signoff/intaq.toml sensitivity --corner tt`, same revision) reads -0.41 deg
+per fF added on IP and -0.041 deg per fF on the body BNIP. The tank and body
+differences above therefore account for about 0.15 degrees of the 1.35
+degrees that the quad testbench reads at tt. The rest is not traced to a
+difference in capacitance: the tank-to-body and body-to-body capacitances of
+the two cores also agree within 0.3 fF, and the schematic core reads 0.13
+degrees. The quadrature error on the extracted core stays within the 1.5
+degree target at tt, ss and ff but reaches 2.0 degrees at the crossing
+ff_cold_high.
 
 ## Ports
 
@@ -89,7 +144,7 @@ stand in `signoff/pending`, which `signoff run` and CI print.
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on the machine,
-together with ngspice, xschem, Yosys and Icarus Verilog. Only a verdict of
+together with ngspice, xschem, Magic, Yosys and Icarus Verilog. Only a verdict of
 SIGNOFF PASS from `signoff run` counts as signed off.
 
 On a fresh machine, each of these commands does its own set-up (Python
@@ -103,19 +158,28 @@ make test     # the tests of the project's own measurement and netlist code
 `make signoff` runs `signoff run signoff/intaq.toml`, which simulates every
 testbench at tt, ss and ff with the mismatch samples and holds each figure to
 the specification. `.ci/run` builds everything, runs the tests and then
-`signoff run` on each configuration in `signoff/`. On a clean clone with an
-empty HOME it took 8.7 minutes on 8 cores (52 CPU minutes) for this revision,
-and gave the same figures as the table above.
+`signoff run` on each configuration in `signoff/` (the whole circuit, and the
+drawn core alone). That run of revision 7bb3b29 on a clean clone
+with an empty HOME took 32.0 minutes on 8 cores (198 CPU minutes) and gave the
+figures of the table above. The longest single runs are the wake-up
+testbench (@@WAKECPU) and the wrong-sense wake-up (@@WSCPU).
+
+`make crossings` runs each block's shortest testbench at the crossings of the
+specification's ranges (`crossings/crossings.toml`), outside CI. Use
+`make -j5 crossings` to run the five corners side by side.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: qvco (with lc_pair and cap_bank), bias, detector, comparator |
+| `layout/qvco.tcl` | the drawn qvco core, as a Magic script |
 | `spice/intaq.spice` | top level with the tank inductors and the input gates |
 | `rtl/sequencer.sv` | wake-up sequencer |
 | `syn/`, `scripts/cells_to_spice.py` | synthesis to kit cells and the SPICE netlist of the result |
 | `benches/` | ngspice testbenches and the common surroundings |
 | `scripts/lo_measure.py` | quadrature, band and wake-up figures from the testbench waveforms |
-| `signoff/` | configuration, locked limits and the pending list |
-| `doc/` | design review table and design failures |
+| `signoff/` | configurations, locked limits and the pending list |
+| `crossings/` | corners at the crossings of the specification's ranges |
+| `tests/` | tests of the project's scripts, and the planted faults in `tests/faults/` |
+| `doc/` | design review table, design failures, crossings and the layout plot |
