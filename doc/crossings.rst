@@ -41,9 +41,12 @@ cap_bank). The corners are in ``crossings/crossings.toml``:
      - 70 C
      - high
 
-The figures below come from one ``make -j5 crossings`` on revision 7bb3b29
-(layout and circuits as committed there), without mismatch. Each testbench's
-log is in ``build/crossings``.
+The figures below come from one ``make -j5 crossings`` on the circuits and
+layout of revision 3858a8a, without mismatch (the layout script of 7bb3b29
+extracts to the same netlist). The wake-up testbench then still had its
+earlier windows, 50 ps noise samples and trtol 1, which changes its run time
+and not its figures by more than a few hundredths of a degree. Each
+testbench's log is in ``build/crossings``.
 
 Results
 -------

@@ -39,7 +39,7 @@ Findings on the plan
        of a step.
      - tune bench at every corner (coverage and overlap rows), crossings run
      - covered: tune rows met on the extracted core at tt, ss and ff
-       (CI run of 7bb3b29: fmin 2.253 GHz at ff, fmax 2.671 GHz at ss), and at the five crossings (2.115 to 2.273 GHz and 2.606 to
+       (CI run of 80b0a04: fmin 2.253 GHz at ff, fmax 2.671 GHz at ss), and at the five crossings (2.115 to 2.273 GHz and 2.606 to
        2.768 GHz)
    * - 3
      - At 0.7 mA a device the loop gain at tt was 0.9 to 1.3, and at ss,
@@ -61,7 +61,7 @@ Findings on the plan
        bench with mismatch, extracted quad bench
      - covered: sensitivity run on the extracted core at tt, -0.41 deg/fF on a
        tank node; quadrature_mismatch on the extracted core, worst 2.48 deg
-       of twenty samples at tt and ss (CI run of 7bb3b29)
+       of twenty samples at tt and ss (CI run of 80b0a04)
    * - 5
      - REF kept clocking the sequencer in power-down, and two flip-flops alone
        draw more than 200 nA at ff. Logic in co-simulation draws no current.
@@ -112,8 +112,9 @@ Findings on the plan
      - The drawn core's configuration carries one short row, faults aim at
        short benches, and no run exceeds 10 CPU minutes.
      - CI time of each configuration, recorded in the README
-     - 32.0 minutes on 8 cores, 198 CPU minutes (CI run of 7bb3b29);
-       longest single run: the wake-up testbench at ff
+     - 21.9 minutes on 8 cores, 129 CPU minutes (CI run of 80b0a04); the
+       longest single runs, the wake-up and wrong-sense testbenches at ff,
+       took 4.3 and 4.0 CPU minutes alone
 
 Cases from a second review
 --------------------------
@@ -138,7 +139,7 @@ Cases from a second review
      - every testbench of ``signoff/intaq.toml`` on the extracted qvco, and
        the core testbench in ``signoff/qvco.toml``
      - covered: quad and tune rows met on the extracted core at tt, ss and ff
-       (CI run of 7bb3b29)
+       (CI run of 80b0a04)
    * - 12
      - With no oscillation the hold and replica nodes settle together, so the
        comparator's own offset decides DET, and in about half of the parts
@@ -174,19 +175,20 @@ Cases from the review of the first cut
      - quad and tune testbenches (rows sense and sense_mismatch), departure
        tests in ``tests/test_lo_measure.py``
      - covered: slowest departure 8.7 deg/ns over all codes, tuning ends,
-       corners and samples, no point in the wrong sense (CI run of 7bb3b29)
+       corners and samples, no point in the wrong sense (CI run of 80b0a04)
    * - 14
      - READY follows amplitude alone, and a start in the wrong sense decays
        slowly, so a wake-up could raise READY with Q leading I.
      - None needed in the circuit. The wake_sense testbench drives the wrong
        mode into both tanks from BIAS_EN until 4 ns after the loop gain
-       passes 1 (found by a kick train in a first pass), then lets the
-       sequencer run to READY. A second wake-up starts from another noise seed.
+       passes 1, which a kick train finds in a first wake-up of the same
+       transient, then lets the sequencer run to READY. A third wake-up
+       starts from another noise seed.
      - wake_sense testbench, rows wake_sense_driven, wake_sense_function,
        wake_sense_phase and wake_sense_time at tt, ss and ff
-     - covered: the drive leaves Q leading I (lag 270.8, 270.3 and 269.3 deg at tt,
-       ss and ff), and READY follows within 281.1 ns with at most 1.18 deg of
-       error (CI run of 7bb3b29)
+     - covered: the drive leaves Q leading I (lag 269.6, 270.0 and 269.8 deg
+       at tt, ss and ff), and READY follows within 281.1 ns with at most 1.23
+       deg of error (CI run of 80b0a04)
    * - 15
      - ENABLE is asynchronous to REF, so a rise while REF is high gave the
        synchroniser a runt CLK pulse, and DET_EN cut STROBE's first and last
@@ -198,7 +200,7 @@ Cases from the review of the first cut
        while it is low (second), sleep testbench with REF running at ff
      - covered: both wake-ups reach READY at tt, ss and ff, and the
        power-down current at ff is 45.2 nA with REF running (CI run of
-       7bb3b29)
+       80b0a04)
    * - 16
      - The junction shares were divided by a fixed 1.0 mA while each tail
        carried 1.35 mA.
@@ -211,7 +213,7 @@ Cases from the review of the first cut
      - The startup testbench prints VBN and VDD - VBP at every corner.
      - rows startup_body_bias_n and startup_body_bias_p (0.2 to 0.4 V)
      - covered: VBN 0.290 V and VDD - VBP 0.306 V at tt, within 0.2 to 0.4 V at
-       tt, ss and ff (schematic blocks, CI run of 7bb3b29); 0.418 and 0.420 V
+       tt, ss and ff (schematic blocks, CI run of 80b0a04); 0.418 and 0.420 V
        at the crossing ff_passives_high, listed as pending
    * - 18
      - The drawn cell carried ideal wire loads, p-well stand-ins and well
@@ -234,7 +236,7 @@ Cases from the review of the first cut
      - rows junction and junction_wakeup, figure wake.junction_check_pct,
        known-answer tests against ngspice diode currents
      - covered: the body conduction differs from the generators' DC currents by
-       at most 0.14% of the tail (wake testbench at ss, CI run of 7bb3b29)
+       at most 0.21% of the tail (wake testbench at ss, CI run of 80b0a04)
    * - 20
      - The inverted I-to-Q crossing lengthened only the Q core's body wires.
      - A dummy crossing of the same shape is drawn on the I side. The
@@ -262,7 +264,7 @@ Cases from the review of the first cut
        drawn crossing together.
      - [[fault]] in ``signoff/intaq.toml`` that must fail the quadrature row
      - covered: the fault fails the quadrature row (faults check of the CI run
-       of 7bb3b29)
+       of 80b0a04)
    * - 23
      - The coupling was two to five times weaker than planned (m about 0.04 to
        0.08 against 0.2), which raised the layout sensitivity, the mismatch

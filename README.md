@@ -3,10 +3,10 @@
 Intaq is a 2.4 GHz quadrature LO core for the radio of a duty-cycled wearable
 sensor chip, on SKY130. Two complementary cross-coupled LC cores run from one
 supply, and each core's outputs drive the bodies of the other core's pair
-through MIM capacitors, so no coupling transistor takes current from the tanks.
-A tail mirror with power-down, a switched MIM bank with a MOS varactor, a peak
-detector with a StrongARM comparator and a small SystemVerilog sequencer bring
-the core up from power-down and raise READY.
+through MIM capacitors, so no coupling transistor takes current from the
+tanks. A tail mirror with power-down, a switched MIM bank with a MOS varactor,
+a peak detector with a StrongARM comparator and a small SystemVerilog
+sequencer bring the core up from power-down and raise READY.
 
 ```
             VTUNE   CODE[2:0]
@@ -32,16 +32,16 @@ the core up from power-down and raise READY.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of this
-revision (7bb3b29, `HOME= .ci/run`, 32.0 minutes on 8 cores). Every testbench simulates the extracted qvco core with the
-schematic bias, detector and comparator, except startup and coupling, which
-build one core from the schematic lc_pair and cap_bank (marked schematic).
-signoff labels every row of `signoff/intaq.toml` "on the schematic" because
-those other blocks are not drawn, while the qvco in each deck is Magic's
-extraction. The
-typical column is tt, 1.8 V, 27 C. The worst column is the worst of tt, ss
-(1.7 V, 0 C, res and cap high) and ff (1.9 V, 70 C, res and cap low), or of
-the ten fixed-seed mismatch samples at tt and ss where the row asks for them.
+All figures below come from one run of `.ci/run` on a clean clone of
+revision 80b0a04 (`HOME= .ci/run`, 21.9 minutes on 8 cores). Every testbench
+simulates the extracted qvco core with the schematic bias, detector and
+comparator, except startup and coupling, which build one core from the
+schematic lc_pair and cap_bank (marked schematic). signoff labels every row of
+`signoff/intaq.toml` "on the schematic" because those other blocks are not
+drawn, while the qvco in each deck is Magic's extraction. The typical column
+is tt, 1.8 V, 27 C. The worst column is the worst of tt, ss (1.7 V, 0 C, res
+and cap high) and ff (1.9 V, 70 C, res and cap low), or of the ten fixed-seed
+mismatch samples at tt and ss where the row asks for them.
 
 | Figure | Testbench | tt | Worst | Limit |
 |---|---|---|---|---|
@@ -50,23 +50,23 @@ the ten fixed-seed mismatch samples at tt and ss where the row asks for them.
 | Least overlap of adjacent codes | tune | 51.8 MHz | 41.6 MHz (ss) | at least 0 |
 | Points with Q not lagging I (sense runs) | tune | 0 | 0 | 0 |
 | Quadrature error, worst code | quad | 1.35 deg | 1.46 deg (ff) | at most 3 deg |
-| Quadrature error under mismatch | quad | | 2.48 deg (tt, sample 1) | at most 5 deg |
-| Codes with Q not lagging I under mismatch | quad | | 0 | 0 |
+| Quadrature error under mismatch, worst of ten samples | quad | 2.48 deg (sample 1) | 2.48 deg (tt, sample 1; ss 2.15) | at most 5 deg |
+| Codes with Q not lagging I under mismatch | quad | 0 | 0 | 0 |
 | Slowest departure from the wrong sense | quad, tune | 8.71 deg/ns | 8.71 deg/ns (tune, tt) | at least 1 deg/ns |
 | Differential swing, least code | quad | 1263 mVpp | 1212 mVpp (ss) | at least 400 mVpp |
 | I/Q amplitude imbalance | quad | 0.55% | 0.59% (ff) | at most 3% (stretch) |
 | Bulk junction current, share of the tail | quad | 0.00003% | 0.001% (ff) | at most 1% |
 | Whole circuit wakes with READY and no TIMEOUT | wake | 1 | 1 | 1 |
 | ENABLE to READY | wake | 249.5 ns | 280.8 ns (ss) | at most 500 ns |
-| Quadrature error at READY | wake | 0.89 deg | 1.14 deg (ff) | at most 3 deg |
+| Quadrature error at READY | wake | 0.96 deg | 1.17 deg (ff) | at most 3 deg |
 | Peak junction current over the wake-up run | wake | 0.0002% | 0.002% (ff) | at most 1% |
-| Body conduction against the VBN and VBP currents | wake | 0.058% | 0.14% (ss) | printed, no row |
-| Supply current, running | wake | 3.56 mA | | at most 4.5 mA |
-| Wrong-sense drive leaves Q leading I (lag at its end) | wake_sense | 1 (270.8 deg) | 1 (269.3 deg, ff) | 1 |
+| Body conduction against the VBN and VBP currents | wake | 0.096% | 0.21% (ss) | printed, no row |
+| Supply current, running | wake | 3.56 mA | | at most 4.5 mA at tt |
+| Wrong-sense drive leaves Q leading I (lag at its end) | wake_sense | 1 (269.6 deg) | 1 (270.0 deg, ss) | 1 |
 | Three starts wake with READY, order I+, Q+, I-, Q- | wake_sense | 1 | 1 | 1 |
 | ENABLE to READY, worst of the three starts | wake_sense | 249.7 ns | 281.1 ns (ss) | at most 500 ns |
-| Quadrature error at READY, worst of the three starts | wake_sense | 1.04 deg | 1.18 deg (ff) | at most 3 deg |
-| Supply current, power-down | sleep | 7.2 nA | 45.2 nA (ff) | at most 200 nA at ff |
+| Quadrature error at READY, worst of the three starts | wake_sense | 1.23 deg | 1.23 deg (tt) | at most 3 deg |
+| Supply current, power-down | sleep | 7.2 nA | 45.2 nA at ff (154 nA at ss, not judged) | at most 200 nA at ff |
 | Nodes whose power-down level depends on the start | sleep | 0 | 0 | 0 |
 | Phase noise at 1 MHz, Leeson estimate | noise | -117.3 dBc/Hz | -116.6 dBc/Hz (ff) | at most -110 (stretch) |
 | Detector and comparator: DET running, idle, sink margin | detect | 1, 0, 0.25 V | 1, 0, 0.18 V (ff) | 1, 0, at least 0 |
@@ -76,8 +76,8 @@ the ten fixed-seed mismatch samples at tt and ss where the row asks for them.
 | VDD - VBP (schematic) | startup | 0.306 V | 0.285 V (ff), 0.325 V (ss) | 0.2 to 0.4 V |
 | Quadrature error of qvco alone, code 4 | core (`signoff/qvco.toml`) | 0.97 deg | 1.24 deg (ff) | at most 3 deg |
 
-The crossings of the specification's ranges (ss and ff at the other supply
-and temperature, and passives against transistors) are recorded in
+The crossings of the specification's ranges (ss and ff at the other supply and
+temperature, and passives against transistors) are recorded in
 `doc/crossings.rst`.
 
 ## The drawn core
@@ -85,13 +85,13 @@ and temperature, and passives against transistors) are recorded in
 `layout/qvco.tcl` draws qvco in Magic: the lc_pair and cap_bank cells, one
 core cell holding both, the coupling cell with the eight MIMs and their Rs and
 Rb, and the top cell that places the core cell twice, mirrored about the
-coupling cell. Each NMOS sits in its own p-well in deep n-well and each PMOS in
-its own n-well, with guard rings and floating poly dummies at the ends of
+coupling cell. Each NMOS sits in its own p-well in deep n-well and each PMOS
+in its own n-well, with guard rings and floating poly dummies at the ends of
 every finger row. The inverted I-to-Q crossing lies on the body side of the
 coupling capacitors, with an equal dummy crossing on the I side, and a VSS
-strip on metal3 runs along the axis between the I and Q tank plates.
-`make layout` builds it under `build/layout`, and `signoff/qvco.toml` checks
-DRC, LVS and the short `core` testbench on its extraction.
+strip on metal3 runs along the axis between the I and Q tank plates. `make
+layout` builds it under `build/layout`, and `signoff/qvco.toml` checks DRC,
+LVS and the short `core` testbench on its extraction.
 
 ![qvco layout](doc/qvco_layout.png)
 
@@ -113,16 +113,18 @@ with the axis strip, against 1.35 fF without it.
 
 The coupling testbench drives one coupling branch into a biased lc_pair
 (schematic, tt, `signoff sim signoff/intaq.toml coupling --corner tt` on
-revision 7bb3b29). It reads m = 0.157 with the coupling current lagging the
-ideal by 52.0 degrees, against 0.069 at 69 degrees in the first cut. The
-sensitivity run on the extracted core at tt (`signoff sim
-signoff/intaq.toml sensitivity --corner tt`, same revision) reads -0.41 deg
-per fF added on IP and -0.041 deg per fF on the body BNIP. The tank and body
-differences above therefore account for about 0.15 degrees of the 1.35
-degrees that the quad testbench reads at tt. The rest is not traced to a
-difference in capacitance: the tank-to-body and body-to-body capacitances of
-the two cores also agree within 0.3 fF, and the schematic core reads 0.13
-degrees. The quadrature error on the extracted core stays within the 1.5
+revision 7bb3b29, which has the same coupling and pair). It reads m = 0.157
+with the coupling current lagging the ideal by 52.0 degrees, against 0.069 at
+69 degrees in the first cut. The sensitivity run on the extracted core at tt
+(`signoff sim signoff/intaq.toml sensitivity --corner tt`, revision 7bb3b29,
+whose core extracts to the same netlist) reads -0.41 deg per fF added on IP
+and -0.041 deg per fF on the body BNIP. The tank and body differences above
+therefore account for about 0.15 degrees of the 1.35 degrees that the quad
+testbench reads at tt. The rest is not traced to a difference in capacitance:
+the tank-to-body and body-to-body capacitances of the two cores also agree
+within 0.3 fF, and the schematic netlist reads 0.07 degrees (`signoff sim
+signoff/intaq.toml quad --corner tt --schematic --samples 0`, revision
+80b0a04). The quadrature error on the extracted core stays within the 1.5
 degree target at tt, ss and ff but reaches 2.0 degrees at the crossing
 ff_cold_high.
 
@@ -144,8 +146,8 @@ ff_cold_high.
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on the machine,
-together with ngspice, xschem, Magic, Yosys and Icarus Verilog. Only a verdict of
-SIGNOFF PASS from `signoff run` counts as signed off.
+together with ngspice, xschem, Magic, Yosys and Icarus Verilog. Only a verdict
+of SIGNOFF PASS from `signoff run` counts as signed off.
 
 On a fresh machine, each of these commands does its own set-up (Python
 packages, schematic netlists and the synthesised sequencer):
@@ -159,14 +161,15 @@ make test     # the tests of the project's own measurement and netlist code
 testbench at tt, ss and ff with the mismatch samples and holds each figure to
 the specification. `.ci/run` builds everything, runs the tests and then
 `signoff run` on each configuration in `signoff/` (the whole circuit, and the
-drawn core alone). That run of revision 7bb3b29 on a clean clone
-with an empty HOME took 32.0 minutes on 8 cores (198 CPU minutes) and gave the
-figures of the table above. The longest single runs are the wake-up
-testbench (@@WAKECPU) and the wrong-sense wake-up (@@WSCPU).
+drawn core alone). That run of revision 80b0a04 on a clean clone with an empty
+HOME took 21.9 minutes on 8 cores (129 CPU minutes) and gave the figures of
+the table above. No single ngspice run reaches 10 CPU minutes: the longest,
+the wake-up and wrong-sense testbenches at ff, took 4.3 and 4.0 CPU minutes
+when run alone.
 
 `make crossings` runs each block's shortest testbench at the crossings of the
-specification's ranges (`crossings/crossings.toml`), outside CI. Use
-`make -j5 crossings` to run the five corners side by side.
+specification's ranges (`crossings/crossings.toml`), outside CI. Use `make -j5
+crossings` to run the five corners side by side.
 
 ## Layout of the project
 
