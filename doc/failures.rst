@@ -231,3 +231,18 @@ generator drives a current mirrored from IBIAS into a res_high_po, so the bias
 follows the resistor corner. No fix is made yet, and the case stays open in
 the pending list. A generator current set by a resistor of the same kind would
 cancel the spread.
+
+Power-down current at ss
+------------------------
+
+The sleep testbench reads 154 nA at ss (1.7 V, 0 C) against 45 nA at ff and
+7 nA at tt. No row judges ss, because the specification sets the power-down
+current at ff. A copy of the sleep testbench that probes the ENABLE delay cell
+(``signoff sim`` at ss, averaged over 400 to 600 ns) finds 145 nA through X1
+and X5 of sky130_fd_sc_hd__dlygate4sd3_1. X1 is its 0.42/0.5 um hvt pfet, and
+it conducts with its gate at VDD. Plain ngspice runs of the same deck outside
+signoff drew different parameters for that model on each run and stopped on
+the BSIM4 check ("Dsub = -0.0586 is negative", "Pclm = -0.145 is not
+positive"), so the ss model of that bin is suspect. The cell is not changed
+yet. dlygate4sd1, whose devices are all 0.15 um long, would avoid that bin if
+its delay still exceeds the and2's.
