@@ -247,21 +247,23 @@ def lo_figures(path, settle_fraction=0.5, temp_c=None):
     return figures
 
 
-def tail_current(time, columns, core, path):
-    tail = mean(time, np.abs(column(columns, CORES[core]["tail_current"], path)))
+def tail_current(time, columns, core, path, keep=slice(None)):
+    """Mean tail current of one core, over the samples that keep selects."""
+    tail = mean(time[keep], np.abs(column(columns, CORES[core]["tail_current"], path)[keep]))
     if tail <= 0:
         raise MeasureError(f"{path}: core {core} carries no tail current")
     return tail
 
 
+def peak_share(currents, tail):
+    """Largest of a core's junction currents in percent of its tail current."""
+    return 100.0 * max(float(np.max(np.abs(values))) for values in currents.values()) / tail
+
+
 def junction_share(time, columns, temp_c, path):
     """Largest junction current in percent of its own core's mean tail current."""
-    shares = []
-    for core in CORES:
-        tail = tail_current(time, columns, core, path)
-        peak = max(float(np.max(np.abs(values))) for values in core_junctions(columns, core, temp_c, path).values())
-        shares.append(100.0 * peak / tail)
-    return max(shares)
+    return max(peak_share(core_junctions(columns, core, temp_c, path), tail_current(time, columns, core, path))
+               for core in CORES)
 
 
 def lag_track(time, in_phase, quadrature_phase):
@@ -478,16 +480,14 @@ def wake_junctions(time, columns, path, start, stop, temp_c):
     settled = (time >= stop - CHECK_WINDOW) & (time <= stop)
     if np.count_nonzero(running) < 10 or stop - start < CHECK_WINDOW:
         raise MeasureError(f"{path}: no running window to take the tail current from")
-    run_time, check_time = time[running], time[settled]
+    check_time = time[settled]
     shares, tails = [], []
     body_n = body_p = 0.0
     for core in CORES:
         currents = core_junctions(columns, core, temp_c, path)
-        tail = mean(run_time, np.abs(column(columns, CORES[core]["tail_current"], path)[running]))
-        if tail <= 0:
-            raise MeasureError(f"{path}: core {core} carries no tail current")
+        tail = tail_current(time, columns, core, path, running)
         tails.append(tail)
-        shares.append(100.0 * max(float(np.max(np.abs(values))) for values in currents.values()) / tail)
+        shares.append(peak_share(currents, tail))
         for name, values in currents.items():
             average = mean(check_time, values[settled])
             if "_nmos_" in name or name.endswith("pwell"):
