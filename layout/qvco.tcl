@@ -11,6 +11,13 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Labelled port rectangle, numbered in the cell's port order
+proc port_pin {name index layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
 # Single via centred on (x, y) with landing pads on both metals
 proc via {x y level} {
     lassign [lindex {{} {via1 0.26 m1 0.32 m2 0.32} {via2 0.28 m2 0.37 m3 0.5}
@@ -90,12 +97,6 @@ proc lc_pair::landing {x1 y1 x2 y2} {
     fill m2 $left $bottom $right $top
     fill m3 $left $bottom $right $top
     fill via2 [expr {$left + 0.1}] [expr {$bottom + 0.1}] [expr {$right - 0.1}] [expr {$top - 0.1}]
-}
-
-proc lc_pair::pin {name index layer x1 y1 x2 y2} {
-    fill $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
 }
 
 # DEVICE WITH ITS WIRING
@@ -378,7 +379,7 @@ proc draw_lc_pair {} {
         BNN 7 m3 [expr {2 * $centre - $nmos_body_x - 0.25}] 0 [expr {2 * $centre - $nmos_body_x + 0.25}] $edge \
         BPP 8 m3 [expr {$pmos_body_x - 0.25}] 0 [expr {$pmos_body_x + 0.25}] $edge \
         BPN 9 m3 [expr {2 * $centre - $pmos_body_x - 0.25}] 0 [expr {2 * $centre - $pmos_body_x + 0.25}] $edge] {
-        lc_pair::pin $name $index $layer $x1 $y1 $x2 $y2
+        port_pin $name $index $layer $x1 $y1 $x2 $y2
     }
     box values 0 0 0 0
 }
@@ -433,12 +434,6 @@ proc bank_place {cell name x y {orientation {}}} {
     getcell $cell {*}$orientation child 0 0 parent ${x}um ${y}um
     identify $name
     select clear
-}
-
-proc bank_label {text layer x1 y1 x2 y2 index} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $text c $layer
-    port make $index
 }
 
 proc draw_cap_bank {} {
@@ -699,17 +694,17 @@ proc draw_cap_bank {} {
     # PINS
     set pin_left [expr {-$half_width}]
     set pin_right [expr {-$half_width + 1.0}]
-    bank_label VDD m2 $pin_left 86.0 $pin_right 86.6 1
-    bank_label VSS m1 $pin_left 0 $pin_right 1.0 2
-    bank_label P m4 -$spine_out 0 -$spine_in 1.0 3
-    bank_label N m4 $spine_in 0 $spine_out 1.0 4
-    bank_label VTUNE m2 $pin_left 1.5 $pin_right 2.3 5
+    port_pin VDD 1 m2 $pin_left 86.0 $pin_right 86.6
+    port_pin VSS 2 m1 $pin_left 0 $pin_right 1.0
+    port_pin P 3 m4 -$spine_out 0 -$spine_in 1.0
+    port_pin N 4 m4 $spine_in 0 $spine_out 1.0
+    port_pin VTUNE 5 m2 $pin_left 1.5 $pin_right 2.3
     foreach bit {0 1 2} {
         set y [dict get $code_y $bit]
-        bank_label CODE$bit m2 $pin_left [expr {$y - 0.185}] $pin_right [expr {$y + 0.185}] [expr {6 + $bit}]
+        port_pin CODE$bit [expr {6 + $bit}] m2 $pin_left [expr {$y - 0.185}] $pin_right [expr {$y + 0.185}]
     }
-    bank_label P m4 -$spine_out [expr {$height - 1.0}] -$spine_in $height 3
-    bank_label N m4 $spine_in [expr {$height - 1.0}] $spine_out $height 4
+    port_pin P 3 m4 -$spine_out [expr {$height - 1.0}] -$spine_in $height
+    port_pin N 4 m4 $spine_in [expr {$height - 1.0}] $spine_out $height
 
     select clear
     box values 0 0 0 0
@@ -744,12 +739,6 @@ proc coupling_head {x y pitch width} {
     }
     set half [expr {($pitch + $width) / 2.0 - 0.4}]
     rect m2 [expr {$x - $half}] [expr {$y - 0.4}] [expr {$x + $half}] [expr {$y + 0.4}]
-}
-
-proc coupling_pin {name index layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
 }
 
 proc coupling_device {generator name params} {
@@ -1039,13 +1028,13 @@ proc draw_coupling {} {
     set port 1
     foreach name {IP IN QP QN} x [list $tank_x [expr {-$tank_x}] $tank_x [expr {-$tank_x}]] \
         s {1 1 -1 -1} {
-        coupling_pin $name $port m3 [expr {$x - $tank / 2.0}] [expr {$s * ($edge_y - 1.0)}] \
+        port_pin $name $port m3 [expr {$x - $tank / 2.0}] [expr {$s * ($edge_y - 1.0)}] \
             [expr {$x + $tank / 2.0}] [expr {$s * $edge_y}]
         incr port
     }
     foreach row {top bottom} s {1 -1} {
         foreach c {0 1 2 3} {
-            coupling_pin $pin_name($row,$c) $port m2 [expr {$pin($c) - $wire / 2.0}] \
+            port_pin $pin_name($row,$c) $port m2 [expr {$pin($c) - $wire / 2.0}] \
                 [expr {$s * ($edge_y - 1.0)}] [expr {$pin($c) + $wire / 2.0}] [expr {$s * $edge_y}]
             incr port
         }
@@ -1055,9 +1044,9 @@ proc draw_coupling {} {
         foreach name {VBN VBP} strap [list $strap_n $strap_p] y {1.5 -1.5} number [list $port [expr {$port + 1}]] {
             set x [expr {$side * $strap}]
             coupling_square via2 $x $y 0.28
-            coupling_pin $name $number m3 $edge [expr {$y - 0.3}] [expr {$x - $side * 0.3}] [expr {$y + 0.3}]
+            port_pin $name $number m3 $edge [expr {$y - 0.3}] [expr {$x - $side * 0.3}] [expr {$y + 0.3}]
         }
-        coupling_pin VSS [expr {$port + 2}] m1 $edge -0.3 [expr {$edge - $side * $ring}] 0.3
+        port_pin VSS [expr {$port + 2}] m1 $edge -0.3 [expr {$edge - $side * $ring}] 0.3
     }
 
     select clear
@@ -1080,9 +1069,7 @@ proc qvco_stack {x1 y1 x2 y2 from to} {
 proc qvco_pin {name layer x1 y1 x2 y2} {
     set order {VDD VSS IP IN QP QN TAILI TAILQ VBN VBP VTUNE CODE0 CODE1 CODE2 EN
                BNIP BNIN BPIP BPIN BNQP BNQN BPQP BPQN}
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make [expr {[lsearch -exact $order $name] + 1}]
+    port_pin $name [expr {[lsearch -exact $order $name] + 1}] $layer $x1 $y1 $x2 $y2
 }
 
 # Pull-up device with its n-tap ring tied to the source, which runs down on
