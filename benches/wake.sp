@@ -71,7 +71,7 @@ set nodes = ( $nodes v(xcore.bnqp) v(xcore.bnqn) v(xcore.bpqp) v(xcore.bpqn) )
 set currents = ( @m.xcore.xbias.xmtli.msky130_fd_pr__nfet_01v8[id] @m.xcore.xbias.xmtlq.msky130_fd_pr__nfet_01v8[id] )
 set currents = ( $currents @m.xcore.xbias.xmpbn.msky130_fd_pr__pfet_01v8[id] @r.xcore.xbias.xrvbn.rbody[i] )
 set currents = ( $currents @m.xcore.xbias.xmsbp.msky130_fd_pr__nfet_01v8[id] @r.xcore.xbias.xrvbp.rbody[i] )
-save $nodes $currents v(enable) v(ready) v(timeout) i(vdd)
+save $nodes $currents v(enable) v(ready) v(timeout) i(vdd) v(bias_en) v(det_en) v(det)
 tran 1n 6330n
 let half = @vdd[dc] / 2
 
@@ -87,6 +87,6 @@ if ready_at > 0 and ready_at < 430n
   echo "idd_run_ma = $&idd_run_ma"
 end
 
-wrdata wake.txt $nodes $currents v(enable) v(ready) v(timeout)
+wrdata wake.txt $nodes $currents v(enable) v(ready) v(timeout) v(bias_en) v(det_en) v(det) i(vdd)
 .endc
 .end
