@@ -65,7 +65,7 @@ module intaq_model #(
         found++;
         value = values[k];
       end
-    if (found != 1) $fatal(1, "intaq_model: %s appears %0d times in %s", name, found, PARAMS);
+    if (found != 1) $fatal(1, "intaq_model: %s appears %0d times in the parameter file", name, found);
     return value;
   endfunction
 
