@@ -7,7 +7,7 @@ CELLS := qvco bias detector comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/intaq.toml
 
-.PHONY: all netlists logic stimuli layout layout-plot setup test wake signoff crossings clean
+.PHONY: all netlists logic stimuli layout layout-plot setup test wake signoff flow crossings clean
 
 all: netlists logic stimuli layout
 
@@ -95,6 +95,12 @@ wake: setup all
 
 signoff: setup all
 	signoff run $(CONFIG)
+
+# PLACED AND ROUTED SEQUENCER
+# The kit's stock OpenROAD flow synthesises the RTL itself and works under
+# build/flow.
+flow:
+	flow/run.sh
 
 # CROSSINGS
 # Each block's shortest testbench at the crossings of the specification's

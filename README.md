@@ -171,6 +171,12 @@ when run alone.
 specification's ranges (`crossings/crossings.toml`), outside CI. Use `make -j5
 crossings` to run the five corners side by side.
 
+`make flow` places and routes the sequencer through the kit's stock
+OpenROAD-flow-scripts (`$FLOW_HOME`, platform sky130hd) under `build/flow`,
+in about a minute and a half on two cores. It prints the count of router,
+antenna and KLayout DRC violations and the worst setup and hold slack over the
+slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) cell libraries.
+
 ## Layout of the project
 
 | Path | Contents |
@@ -180,6 +186,7 @@ crossings` to run the five corners side by side.
 | `spice/intaq.spice` | top level with the tank inductors and the input gates |
 | `rtl/sequencer.sv` | wake-up sequencer |
 | `syn/`, `scripts/cells_to_spice.py` | synthesis to kit cells and the SPICE netlist of the result |
+| `flow/`, `scripts/flow_figures.py` | the sequencer through the stock OpenROAD flow, and its figures |
 | `benches/` | ngspice testbenches and the common surroundings |
 | `scripts/lo_measure.py` | quadrature, band and wake-up figures from the testbench waveforms |
 | `signoff/` | configurations, locked limits and the pending list |
