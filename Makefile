@@ -7,7 +7,7 @@ CELLS := qvco bias detector comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/intaq.toml
 
-.PHONY: all netlists logic stimuli layout layout-plot setup test wake signoff crossings clean
+.PHONY: all netlists logic stimuli layout layout-plot datasheet-plots setup test wake signoff crossings clean
 
 all: netlists logic stimuli layout
 
@@ -42,6 +42,11 @@ layout-plot: build/layout/qvco.mag scripts/layout_png.py
 	test -s build/layout/qvco.gds
 	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/qvco.gds --cell qvco \
 	  --layers $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -o doc/qvco_layout.png
+
+# DATASHEET PLOTS
+# The curves of the datasheet, drawn from the last sign-off run into doc/.
+datasheet-plots: setup
+	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/intaq -o doc
 
 # SEQUENCER
 # Yosys scripts do not expand PDK_ROOT, so the kit's typical Liberty is linked
@@ -84,7 +89,7 @@ build/bench/wake_sense_noise.spice: scripts/noise_pwl.py Makefile
 
 # CHECKS
 setup:
-	$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt \
+	$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt \
 	  || $(PYTHON) -m pip install -q --break-system-packages -r requirements.txt
 
 test: setup all
