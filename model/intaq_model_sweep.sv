@@ -33,7 +33,7 @@ module intaq_model_sweep;
         code  = 3'(c);
         vtune = 0.2 + 0.05 * step;
         #1;
-        $fdisplay(fd, "%0d,%.3f,%.7f", c, vtune, frequency / 1e9);
+        $fdisplay(fd, "%0d,%.3f,%.10f", c, vtune, frequency / 1e9);
       end
     $fclose(fd);
     $finish;
