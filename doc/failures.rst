@@ -246,3 +246,35 @@ the BSIM4 check ("Dsub = -0.0586 is negative", "Pclm = -0.145 is not
 positive"), so the ss model of that bin is suspect. The cell is not changed
 yet. dlygate4sd1, whose devices are all 0.15 um long, would avoid that bin if
 its delay still exceeds the and2's.
+
+Drifting tank capacitance in the model fit
+------------------------------------------
+
+The first driven runs of qvco for the model fit held the Q tank on a sine
+that started at its trough and read the I tank after 24 ns. The body nodes
+then carried an offset of up to 0.45 V that decays through the 100 kOhm body
+resistors, and VBN moved by 13 mV as the bodies began to swing, so the lag-state
+capacitance at code 4 crept by 0.8% over the run and the fitted frequency by
+0.4%. A free-running core drifts the same way: a hand run of the whole core at
+code 4 and tt, 250 ns from a kick, read 2.3630 GHz from 110 to 130 ns and
+2.3618 GHz from 230 to 250 ns.
+
+Fix: the drive rises along a raised cosine over 4 ns, the mid code settles for
+120 ns and every other code for 50 ns before it is read, and the comparison
+run reads its last 40 ns of 200 ns. The model testbench prints the drift of
+the transistor frequency between its last two 40 ns windows
+(transistor_drift_pct).
+
+Supply current of the model fit
+-------------------------------
+
+The first fit fed the IBIAS mirror's reference from VDD, so the fitted
+power-down current was 50 uA and the running current 50 uA too high. The
+reference now runs from its own bench supply, as in the common surroundings.
+
+A string parameter in Icarus
+----------------------------
+
+Icarus 13 refuses to pass a string parameter of a testbench module on to the
+model ("Unable to bind variable"), although a literal or a macro passes. The
+model sweep takes its parameter file from the macro INTAQ_PARAMS.

@@ -221,8 +221,9 @@ def main():
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     except (KeyError, ValueError) as error:
         raise BenchError(f"signoff environment incomplete: {error}")
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        raise BenchError("SPICE_USERINIT_DIR is not set, so ngspice would miss signoff's start-up file")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     inductance, resistance = fit.inductor_from_netlist((ROOT / "spice/intaq.spice").read_text())
 
     # DRIVEN TANKS
