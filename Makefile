@@ -7,7 +7,7 @@ CELLS := qvco bias detector comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/intaq.toml
 
-.PHONY: all netlists logic stimuli layout layout-plot setup test wake signoff crossings clean
+.PHONY: all netlists logic sequencer stimuli layout layout-plot setup test wake signoff crossings clean
 
 all: netlists logic stimuli layout
 
@@ -62,6 +62,11 @@ build/logic/sequencer.spice: build/logic/sequencer.json scripts/cells_to_spice.p
 build/logic/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
+
+# The logic testbench around the model and the reset tests on the RTL and the
+# synthesised netlist, in build/sequencer.
+sequencer:
+	verif/sequencer.sh
 
 # TESTBENCH STIMULI
 # Start-up noise of the wake-up testbenches: 18.9 pA/rtHz is the tank noise

@@ -153,9 +153,16 @@ On a fresh machine, each of these commands does its own set-up (Python
 packages, schematic netlists and the synthesised sequencer):
 
 ```
-make wake     # the main job: whole-circuit wake-up testbench at tt
-make test     # the tests of the project's own measurement and netlist code
+make wake       # the main job: whole-circuit wake-up testbench at tt
+make test       # the tests of the project's own measurement and netlist code
+make sequencer  # the sequencer testbench around the model, and the reset tests
 ```
+
+`make sequencer` runs `verif/sequencer.sh`, which prints `failures` (failed
+checks of the testbench around the real-number model) and `unknown_outputs`
+(outputs left unknown by reset, counted on the RTL and on the synthesised
+netlist with the kit's cell models, and added). The model's parameter file is
+named in that script only.
 
 `make signoff` runs `signoff run signoff/intaq.toml`, which simulates every
 testbench at tt, ss and ff with the mismatch samples and holds each figure to
@@ -179,6 +186,7 @@ crossings` to run the five corners side by side.
 | `layout/qvco.tcl` | the drawn qvco core, as a Magic script |
 | `spice/intaq.spice` | top level with the tank inductors and the input gates |
 | `rtl/sequencer.sv` | wake-up sequencer |
+| `verif/` | sequencer testbench around the model, the reset test and the script that runs both |
 | `syn/`, `scripts/cells_to_spice.py` | synthesis to kit cells and the SPICE netlist of the result |
 | `benches/` | ngspice testbenches and the common surroundings |
 | `scripts/lo_measure.py` | quadrature, band and wake-up figures from the testbench waveforms |
