@@ -21,7 +21,7 @@ module intaq_model #(
     output real        FREQUENCY,    // Hz
     output real        ENVELOPE,     // V, differential peak of each output pair
     output real        IDD,          // A
-    output logic       DET
+    output wire        DET
 );
 
   localparam int  CODES  = 8;
@@ -112,6 +112,13 @@ module intaq_model #(
     end
     if (inductance_h <= 0 || inductor_ohm < 0 || vtune_v[0] >= vtune_v[1] || vtune_v[1] >= vtune_v[2])
       $fatal(1, "intaq_model: inductance or tuning points out of order in %s", PARAMS);
+    for (int code = 0; code < CODES; code++) begin
+      if (tank_q[code] <= 0 || swing_v[code] <= 0)
+        $fatal(1, "intaq_model: tank Q or swing of code %0d is not positive in %s", code, PARAMS);
+      for (int point = 0; point < POINTS; point++)
+        if (capacitance_f[code][point] <= 0)
+          $fatal(1, "intaq_model: capacitance of code %0d is not positive in %s", code, PARAMS);
+    end
   endtask
 
   // TANK CAPACITANCE
@@ -154,9 +161,10 @@ module intaq_model #(
   real  det_on_at;    // ns, when DET_EN last rose
   real  dt;           // s
   real  c_now;
-  real  growth;      // 1/s
+  real  growth;       // 1/s
   real  scale;
   logic running;
+  logic decision;     // comparator latch
 
   initial begin
     read_params();
@@ -165,19 +173,26 @@ module intaq_model #(
     detected  = 0.0;
     det_on_at = 0.0;
     amplitude = 0.0;
-    DET       = 1'b0;
+    decision  = 1'b0;
   end
-
-  always @(posedge DET_EN) det_on_at = $realtime;
 
   // COMPARATOR
   // DET_EN low holds the latch at no detection. After DET_EN the hold and
   // replica nodes fall from VDD, and REPL leads HOLD, so nothing is flagged
-  // until they settle.
+  // until they settle. A decision still in flight when DET_EN falls must not
+  // reach DET, so the output is masked with DET_EN and the latch is cleared
+  // again when DET_EN rises.
+  always @(posedge DET_EN) begin
+    det_on_at = $realtime;
+    decision <= 1'b0;
+  end
+
   always @(posedge CLK or negedge DET_EN)
-    if (!DET_EN) DET <= 1'b0;
+    if (!DET_EN) decision <= 1'b0;
     else if (($realtime - det_on_at) * 1e-9 >= det_settle_s)
-      DET <= #0.5 (detected > det_threshold_v);
+      decision <= #0.5 (detected > det_threshold_v);
+
+  assign DET = decision & DET_EN;
 
   // ENVELOPE, PHASE AND SUPPLY
   always begin

@@ -3,7 +3,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 # The model's parameter file, named here only.
-params=tests/cases/model_typical.params
+params=model/intaq_tt.params
 
 out=${SIGNOFF_DIR:-build/sequencer}
 cells=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
