@@ -193,6 +193,8 @@ slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) cell libraries.
 | `spice/intaq.spice` | top level with the tank inductors and the input gates |
 | `rtl/sequencer.sv` | wake-up sequencer |
 | `verif/` | sequencer testbench around the model, the reset test and the script that runs both |
+| `model/` | real-number model of the analog core, its sweep and the parameters fitted at tt |
+| `scripts/model_fit.py`, `scripts/model_bench.py` | the model testbench: fit on driven qvco runs, model run and transistor comparison |
 | `syn/`, `scripts/cells_to_spice.py` | synthesis to kit cells and the SPICE netlist of the result |
 | `flow/`, `scripts/flow_figures.py` | the sequencer through the stock OpenROAD flow, and its figures |
 | `benches/` | ngspice testbenches and the common surroundings |
@@ -200,4 +202,5 @@ slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) cell libraries.
 | `signoff/` | configurations, locked limits and the pending list |
 | `crossings/` | corners at the crossings of the specification's ranges |
 | `tests/` | tests of the project's scripts, and the planted faults in `tests/faults/` |
-| `doc/` | design review table, design failures, crossings and the layout plot |
+| `doc/` | datasheet and its plots, design review table, design failures, crossings |
+| `scripts/datasheet_plots.py` | the datasheet's plots from a sign-off run (`make datasheet-plots`) |
