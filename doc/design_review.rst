@@ -256,7 +256,11 @@ Cases from the review of the first cut
      - The model's fits must run on driven copies of the netlist that the rows
        judge.
      - model testbench
-     - open (model not built)
+     - covered: the model testbench fits on driven copies of the extracted
+       qvco with every tank load at each corner, and reads 0.109, 0.129 and
+       0.088% against the whole core at code 4 at tt, ss and ff (CI run of
+       d302948); the code_order fault reads 6.2 to 7.5% at the three corners
+       (faults check of the CI run of 7c9c1ee)
    * - 22
      - A coupling-sense fault patched into the schematic alone leaves the
        extracted netlist unchanged.

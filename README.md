@@ -33,7 +33,9 @@ sequencer bring the core up from power-down and raise READY.
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone of
-revision 80b0a04 (`HOME= .ci/run`, 21.9 minutes on 8 cores). Every testbench
+revision d302948 with an empty HOME (32 minutes on 8 cores). The datasheet
+(`doc/datasheet.md`) gives every row at each corner from the same run, with
+its curves and the limits of the models. Every testbench
 simulates the extracted qvco core with the schematic bias, detector and
 comparator, except startup and coupling, which build one core from the
 schematic lc_pair and cap_bank (marked schematic). signoff labels every row of
@@ -75,6 +77,10 @@ mismatch samples at tt and ss where the row asks for them.
 | VBN (schematic) | startup | 0.290 V | 0.281 V (ff), 0.297 V (ss) | 0.2 to 0.4 V |
 | VDD - VBP (schematic) | startup | 0.306 V | 0.285 V (ff), 0.325 V (ss) | 0.2 to 0.4 V |
 | Quadrature error of qvco alone, code 4 | core (`signoff/qvco.toml`) | 0.97 deg | 1.24 deg (ff) | at most 3 deg |
+| Model frequency against the transistors, code 4 (model) | model | 0.109% | 0.129% (ss) | at most 0.5% |
+| Sequencer testbench failures, outputs unknown after reset | sequencer | 0, 0 | | 0, 0 |
+| Router, antenna and DRC violations of the sequencer | flow | 0 | | 0 |
+| Worst setup and hold slack, slow and fast, 5% derate | flow | 9.17 ns, 1.16 ns | | at least 0 |
 
 The crossings of the specification's ranges (ss and ff at the other supply and
 temperature, and passives against transistors) are recorded in
@@ -128,6 +134,17 @@ signoff/intaq.toml quad --corner tt --schematic --samples 0`, revision
 degree target at tt, ss and ff but reaches 2.0 degrees at the crossing
 ff_cold_high.
 
+## Real-number model
+
+`model/intaq_model.sv` gives frequency against CODE and VTUNE, the amplitude
+envelope, the I and Q outputs, power-down and the supply current for chip
+simulations. The model testbench fits it at each corner on driven copies of
+the extracted qvco with all its tank loads (`scripts/model_fit.py`), runs it
+in Icarus, and compares it with the whole transistor core through the top
+level at code 4, which the fit never reads. The model reads 0.109%, 0.129% and
+0.088% above the transistors at tt, ss and ff (CI run of d302948). The
+datasheet gives its equations, its fitted figures and its limits.
+
 ## Ports
 
 | Port | Direction | Level | Notes |
@@ -168,11 +185,14 @@ named in that script only.
 testbench at tt, ss and ff with the mismatch samples and holds each figure to
 the specification. `.ci/run` builds everything, runs the tests and then
 `signoff run` on each configuration in `signoff/` (the whole circuit, and the
-drawn core alone). That run of revision 80b0a04 on a clean clone with an empty
-HOME took 21.9 minutes on 8 cores (129 CPU minutes) and gave the figures of
-the table above. No single ngspice run reaches 10 CPU minutes: the longest,
-the wake-up and wrong-sense testbenches at ff, took 4.3 and 4.0 CPU minutes
-when run alone.
+drawn core alone). That run of revision d302948 on a clean clone with an empty
+HOME took 32 minutes on 8 cores, of which 21 minutes were the testbenches and
+10 minutes the three planted faults of `signoff/intaq.toml`, and gave the
+figures of the table above. No single ngspice run reaches 10 CPU minutes: the
+longest, the wake-up and wrong-sense testbenches at ff, took 4.3 and 4.0 CPU
+minutes when run alone (revision 80b0a04). The model testbench runs ten
+ngspice decks one after another at each corner, which took 6.0 minutes at tt
+in that run.
 
 `make crossings` runs each block's shortest testbench at the crossings of the
 specification's ranges (`crossings/crossings.toml`), outside CI. Use `make -j5
