@@ -28,7 +28,7 @@ SWING_GUESS = 0.6                # differential peak, V
 SMALL_SWING = 0.04               # differential peak for the start-up conductance, V
 AMPLITUDE_STEP = 0.93            # second amplitude, as a share of the first
 FREQUENCY_STEP = 0.97            # second frequency at mid code, as a share of the first
-SMALL_TIME = 6e-9                # start-up segment, read before the swing settles anything
+SMALL_TIME = 10e-9               # start-up segment, read before the swing settles anything
 RAMP_TIME = 4e-9                 # raised-cosine rise of the drive
 SETTLE_MID = 120e-9              # body and bias settling at mid code
 SETTLE_CODE = 50e-9              # the same at the other codes, which start from the mid-code state
@@ -86,15 +86,9 @@ def resonance(inductance, resistance, capacitance):
     return math.sqrt(1 - resistance ** 2 * capacitance / inductance) / (2 * math.pi * math.sqrt(inductance * capacitance))
 
 
-def coupled_frequency(inductance, resistance, capacitance, m, phi_deg, q):
-    """The model's equation: Q (x - 1/x) = m cos(phi), x = f / f0."""
-    k = m * math.cos(math.radians(phi_deg)) / q
-    return resonance(inductance, resistance, capacitance) * (k + math.sqrt(k * k + 4)) / 2
-
-
 # DRIVE SOURCES
 
-def drive_sources(segments, vdd):
+def drive_sources(segments):
     """PWL sources of one run and the read window of each segment.
 
     Each segment is a dict of duration, frequency, amplitude (differential
@@ -360,7 +354,7 @@ def power_figures(path, enable_at, settle):
     above = np.nonzero(supply[after] >= level)[0]
     if len(above) == 0:
         raise FitError(f"{path}: the supply current never reaches 63% of its rise")
-    return {"idd_pd": idle, "tau": float(time[after][above[0]] - enable_at), "idd_idle": final}
+    return {"idd_pd": idle, "tau": float(time[after][above[0]] - enable_at)}
 
 
 # PARAMETER FILE
