@@ -278,3 +278,21 @@ A string parameter in Icarus
 Icarus 13 refuses to pass a string parameter of a testbench module on to the
 model ("Unable to bind variable"), although a literal or a macro passes. The
 model sweep takes its parameter file from the macro INTAQ_PARAMS.
+
+DET after DET_EN fell, in the model
+-----------------------------------
+
+The first model scheduled each comparator decision 0.5 ns after the strobe,
+so a decision taken on the CLK rise that raised READY landed after DET_EN had
+fallen and set DET again. The sequencer testbench saw DET high from 422 ns
+through the next power-down. DET is now masked with DET_EN, and the latch is
+cleared again when DET_EN rises.
+
+Model check of the ss delay cell in the model testbench
+-------------------------------------------------------
+
+The first model testbench wrote its own ngspice start-up file, which dropped
+signoff's ng_nomodcheck. The comparison run at ss then stopped on the BSIM4
+check of the dlygate4sd3 cell's hvt pfet (Dsub and Pclm negative), the model
+already recorded under the power-down current at ss. The testbench now uses
+signoff's start-up file and fails when it is not set.
