@@ -27,9 +27,14 @@ xrvbn 0 vbn 0 sky130_fd_pr__res_high_po w=0.35 l=6.5
 ivbp vbp 0 40u
 xrvbp vbp vdd 0 sky130_fd_pr__res_high_po w=0.35 l=6.5
 
+* BANK OFF LEVEL
+* VDD/2 from like resistors, as in the bias cell.
+xrmidh vmid vdd 0 sky130_fd_pr__res_high_po w=0.35 l=60
+xrmidl 0 vmid 0 sky130_fd_pr__res_high_po w=0.35 l=60
+
 * CORE, WELLS, INDUCTORS AND LOADS
 xqvco vdd 0 ip in qp qn taili tailq vbn vbp vtune code0 code1 code2 vdd
-+ bnip bnin bpip bpin bnqp bnqn bpqp bpqn qvco
++ bnip bnin bpip bpin bnqp bnqn bpqp bpqn vmid qvco
 xwells vdd 0 vtune bnip bnin bpip bpin bnqp bnqn bpqp bpqn qvco_wells
 rli1 ip li1 2.3
 li li1 li2 3n

@@ -15,7 +15,7 @@ Intaq coupling factor of one core driven from the other, code 7
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 xibias ibias vdd vdd 0 ibias_source
-xbias vdd 0 ibias en tail tailq vbn vbp nb bias
+xbias vdd 0 ibias en tail tailq vbn vbp nb vmid bias
 rtailq tailq vdd 1k
 
 * TANK HELD ON ITS WAVEFORM

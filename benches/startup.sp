@@ -21,9 +21,9 @@ xsur vdd vddb 0 ibias vtune vtune_src p n qmid qmid ref enable rst_n code0 code1
 + 0 0 0 0 0 0 surroundings
 
 * CORE UNDER TEST
-xbias vdd 0 ibias en tail tailload vbn vbp nb bias
+xbias vdd 0 ibias en tail tailload vbn vbp nb vmid bias
 xpair vdd 0 p n tail bnp bnn bpp bpn lc_pair
-xbank vdd 0 p n vtune code0 code1 code2 cap_bank
+xbank vdd 0 p n vtune code0 code1 code2 vmid cap_bank
 rl1 p l1 2.3
 l1 l1 l2 3n
 rl2 l2 n 2.3

@@ -645,6 +645,7 @@ proc draw_cap_bank {} {
     # INVERTERS
     set n_y 82.9
     set p_y 84.8
+    set vmid_y 85.6
     rect nwell -4.3 [expr {$p_y - 0.82}] 4.3 87.0
     rect nsd -4.0 86.0 4.0 86.41
     rect li -4.0 86.0 4.0 86.41
@@ -671,9 +672,13 @@ proc draw_cap_bank {} {
         via [expr {$x - 0.725}] $out 1
 
         # supplies
+        # The PMOS source stops short of the n-tap strip and goes up to the
+        # VMID line, so the well stays on VDD.
         rect m1 [expr {$x + 0.28}] 76.6 [expr {$x + 0.51}] [expr {$n_y - 0.405}]
-        rect m1 [expr {$x + 0.28}] [expr {$p_y + 0.68}] [expr {$x + 0.51}] 86.2
+        rect m1 [expr {$x + 0.28}] [expr {$p_y + 0.68}] [expr {$x + 0.51}] 85.85
+        via [expr {$x + 0.395}] $vmid_y 1
     }
+    rect m2 -$half_width [expr {$vmid_y - 0.15}] 3.8 [expr {$vmid_y + 0.15}]
 
     # CODE AND CODEB LINES
     foreach bit {0 1 2} {
@@ -703,6 +708,7 @@ proc draw_cap_bank {} {
         set y [dict get $code_y $bit]
         port_pin CODE$bit [expr {6 + $bit}] m2 $pin_left [expr {$y - 0.185}] $pin_right [expr {$y + 0.185}]
     }
+    port_pin VMID 9 m2 $pin_left 85.45 $pin_right 85.75
     port_pin P 3 m4 -$spine_out [expr {$height - 1.0}] -$spine_in $height
     port_pin N 4 m4 $spine_in [expr {$height - 1.0}] $spine_out $height
 
@@ -1068,7 +1074,7 @@ proc qvco_stack {x1 y1 x2 y2 from to} {
 
 proc qvco_pin {name layer x1 y1 x2 y2} {
     set order {VDD VSS IP IN QP QN TAILI TAILQ VBN VBP VTUNE CODE0 CODE1 CODE2 EN
-               BNIP BNIN BPIP BPIN BNQP BNQN BPQP BPQN}
+               BNIP BNIN BPIP BPIN BNQP BNQN BPQP BPQN VMID}
     port_pin $name [expr {[lsearch -exact $order $name] + 1}] $layer $x1 $y1 $x2 $y2
 }
 
@@ -1257,7 +1263,7 @@ proc draw_qvco {} {
     set core_y 36.4               ;# core bottom edge from the axis
     set coupling_x 81.58          ;# coupling half width
     set core_half 31.6
-    set left -92.0
+    set left -93.0
     set pair_top 34.71            ;# bank origin in the core frame
 
     # CELLS
@@ -1287,7 +1293,7 @@ proc draw_qvco {} {
     # core edge at the core's own pin layer, and the labelled one of each net
     # goes on to the left edge.
     set trunks {VSS -83.2 2.0 VDD -85.6 2.0 VTUNE -87.3 0.6 EN -88.3 0.6
-                CODE0 -89.3 0.6 CODE1 -90.3 0.6 CODE2 -91.3 0.6}
+                CODE0 -89.3 0.6 CODE1 -90.3 0.6 CODE2 -91.3 0.6 VMID -92.3 0.6}
     set feeds [list \
         VSS m1 15.71 16.71 1 \
         VDD m2 22.625 24.125 0 \
@@ -1296,6 +1302,7 @@ proc draw_qvco {} {
         CODE0 m2 [expr {$pair_top + 79.915}] [expr {$pair_top + 80.285}] 1 \
         CODE1 m2 [expr {$pair_top + 80.615}] [expr {$pair_top + 80.985}] 1 \
         CODE2 m2 [expr {$pair_top + 81.315}] [expr {$pair_top + 81.685}] 1 \
+        VMID m2 [expr {$pair_top + 85.45}] [expr {$pair_top + 85.75}] 1 \
         VDD m2 [expr {$pair_top + 86.0}] [expr {$pair_top + 86.6}] 1]
     array set level {m1 1 m2 2 m4 4}
     foreach {net x width} $trunks {

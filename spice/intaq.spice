@@ -44,9 +44,9 @@ xclkgate REFG ENDLY VSS VSS VDD VDD CLK sky130_fd_sc_hd__dlclkp_1
 xstrobe CLK DET_EN VSS VSS VDD VDD STROBE sky130_fd_sc_hd__dlclkp_1
 
 * BLOCKS
-xbias VDD VSS IBIAS BIAS_EN TAILI TAILQ VBN VBP NB bias
+xbias VDD VSS IBIAS BIAS_EN TAILI TAILQ VBN VBP NB VMID bias
 xqvco VDD VSS IP IN QP QN TAILI TAILQ VBN VBP VTUNE CODE0 CODE1 CODE2 BIAS_EN
-+ BNIP BNIN BPIP BPIN BNQP BNQN BPQP BPQN qvco
++ BNIP BNIN BPIP BPIN BNQP BNQN BPQP BPQN VMID qvco
 xwells VDD VSS VTUNE BNIP BNIN BPIP BPIN BNQP BNQN BPQP BPQN qvco_wells
 xdetector VDD VSS IP IN QP QN DET_EN NB HOLD REPL detector
 xcomparator VDD VSS HOLD REPL STROBE DET_EN DET comparator

@@ -138,3 +138,19 @@ C {iopin.sym} -300 1940 0 0 {name=p8 lab=VBP}
 C {iopin.sym} -300 1960 0 0 {name=p9 lab=NB}
 T {NB is the unramped mirror gate for the detector bleed sinks} 0 1800 0 0 0.25 0.25 {}
 T {Diffusion: ad, as = W/nf x 0.29 um per strip, pd, ps = 2 (W/nf + 0.29) per strip} 0 1840 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RMIDH W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1170 0 0 {name=lmid1 lab=VDD}
+C {lab_pin.sym} 0 1230 0 0 {name=lmid2 lab=VMID}
+C {lab_pin.sym} -20 1200 0 0 {name=lmid3 lab=VSS}
+T {mid-rail for the bank's off switch nodes, VDD/2 from like resistors, 55k each} 60 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 1200 0 0 {name=RMIDL W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 1170 0 0 {name=lmid4 lab=VMID}
+C {lab_pin.sym} 700 1230 0 0 {name=lmid5 lab=MIDF}
+C {lab_pin.sym} 680 1200 0 0 {name=lmid6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=MMID W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1170 0 0 {name=lmid7 lab=MIDF}
+C {lab_pin.sym} 1380 1200 0 0 {name=lmid8 lab=EN}
+C {lab_pin.sym} 1420 1230 0 0 {name=lmid9 lab=VSS}
+C {lab_pin.sym} 1420 1200 0 0 {name=lmid10 lab=VSS}
+T {off in power-down, so VMID rises to VDD and holds every off switch off} 1460 1140 0 0 0.2 0.2 {}
+C {iopin.sym} -300 1980 0 0 {name=p10 lab=VMID}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 180 {}
-L 4 80 180 -80 180 {}
-L 4 -80 180 -80 -20 {}
+L 4 80 -20 80 200 {}
+L 4 80 200 -80 200 {}
+L 4 -80 200 -80 -20 {}
 L 7 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 T {VDD} -75 -6 0 0 0.15 0.15 {}
@@ -38,5 +38,8 @@ T {VBP} -75 134 0 0 0.15 0.15 {}
 L 7 -100 160 -80 160 {}
 B 5 -102.5 157.5 -97.5 162.5 {name=NB dir=inout}
 T {NB} -75 154 0 0 0.15 0.15 {}
-T {@symname} -40 200 0 0 0.2 0.2 {}
+L 7 -100 180 -80 180 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=VMID dir=inout}
+T {VMID} -75 174 0 0 0.15 0.15 {}
+T {@symname} -40 220 0 0 0.2 0.2 {}
 T {@name} -40 -40 0 0 0.2 0.2 {}

@@ -12,6 +12,7 @@ C {iopin.sym} -400 120 0 0 {name=p5 lab=VTUNE}
 C {iopin.sym} -400 150 0 0 {name=p6 lab=CODE0}
 C {iopin.sym} -400 180 0 0 {name=p7 lab=CODE1}
 C {iopin.sym} -400 210 0 0 {name=p8 lab=CODE2}
+C {iopin.sym} -400 240 0 0 {name=p9 lab=VMID}
 T {BIT 0} 0 20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C0P W=8.41 L=8.41 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 70 0 0 {name=l9 lab=P}
@@ -30,7 +31,7 @@ C {sky130_fd_pr/res_high_po.sym} 900 100 0 0 {name=R0A W=0.35 L=30 model=res_hig
 C {lab_pin.sym} 900 70 0 0 {name=l17 lab=A0}
 C {lab_pin.sym} 900 130 0 0 {name=l18 lab=CODEB0}
 C {lab_pin.sym} 880 100 0 0 {name=l19 lab=VSS}
-T {bias to the inverse bit, so an off switch sits at VDD} 860 145 0 0 0 0.15 0.15 {}
+T {bias to the inverse bit, so an off switch sits at VMID, mid-rail, and its nodes swing inside the 1.8 V range} 860 145 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 100 0 0 {name=R0B W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 70 0 0 {name=l20 lab=B0}
 C {lab_pin.sym} 1200 130 0 0 {name=l21 lab=CODEB0}
@@ -38,9 +39,9 @@ C {lab_pin.sym} 1180 100 0 0 {name=l22 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=MIP0 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 130 0 0 {name=l23 lab=CODEB0}
 C {lab_pin.sym} 1480 100 0 0 {name=l24 lab=CODE0}
-C {lab_pin.sym} 1520 70 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} 1520 70 0 0 {name=l25 lab=VMID}
 C {lab_pin.sym} 1520 100 0 0 {name=l26 lab=VDD}
-T {L 0.5 for low leakage} 1460 145 0 0 0 0.15 0.15 {}
+T {L 0.5 for low leakage; source on VMID, well on VDD, carries leakage only} 1460 145 0 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 350 0 0 {name=MIN0 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 320 0 0 {name=l27 lab=CODEB0}
 C {lab_pin.sym} -20 350 0 0 {name=l28 lab=CODE0}
@@ -70,7 +71,7 @@ C {lab_pin.sym} 1180 700 0 0 {name=l44 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 700 0 0 {name=MIP1 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 730 0 0 {name=l45 lab=CODEB1}
 C {lab_pin.sym} 1480 700 0 0 {name=l46 lab=CODE1}
-C {lab_pin.sym} 1520 670 0 0 {name=l47 lab=VDD}
+C {lab_pin.sym} 1520 670 0 0 {name=l47 lab=VMID}
 C {lab_pin.sym} 1520 700 0 0 {name=l48 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 950 0 0 {name=MIN1 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 920 0 0 {name=l49 lab=CODEB1}
@@ -101,7 +102,7 @@ C {lab_pin.sym} 1180 1300 0 0 {name=l66 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1300 0 0 {name=MIP2 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1330 0 0 {name=l67 lab=CODEB2}
 C {lab_pin.sym} 1480 1300 0 0 {name=l68 lab=CODE2}
-C {lab_pin.sym} 1520 1270 0 0 {name=l69 lab=VDD}
+C {lab_pin.sym} 1520 1270 0 0 {name=l69 lab=VMID}
 C {lab_pin.sym} 1520 1300 0 0 {name=l70 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1550 0 0 {name=MIN2 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1520 0 0 {name=l71 lab=CODEB2}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -100 100 -100 {}
-L 4 -100 100 100 100 {}
-L 4 -100 -100 -100 100 {}
-L 4 100 -100 100 100 {}
+L 4 -100 120 100 120 {}
+L 4 -100 -100 -100 120 {}
+L 4 100 -100 100 120 {}
 L 7 -120 -80 -100 -80 {}
 B 5 -122.5 -82.5 -117.5 -77.5 {name=VDD dir=inout}
 T {VDD} -95 -86 0 0 0.2 0.2 {}
@@ -35,5 +35,8 @@ T {CODE1} -95 34 0 0 0.2 0.2 {}
 L 7 -120 60 -100 60 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=CODE2 dir=inout}
 T {CODE2} -95 54 0 0 0.2 0.2 {}
+L 7 -120 80 -100 80 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=VMID dir=inout}
+T {VMID} -95 74 0 0 0.2 0.2 {}
 T {@symname} -40 -120 0 0 0.3 0.3 {}
-T {@name} -40 105 0 0 0.2 0.2 {}
+T {@name} -40 125 0 0 0.2 0.2 {}

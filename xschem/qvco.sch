@@ -27,6 +27,7 @@ C {iopin.sym} -400 570 0 0 {name=p20 lab=BNQP}
 C {iopin.sym} -400 600 0 0 {name=p21 lab=BNQN}
 C {iopin.sym} -400 630 0 0 {name=p22 lab=BPQP}
 C {iopin.sym} -400 660 0 0 {name=p23 lab=BPQN}
+C {iopin.sym} -400 690 0 0 {name=p24 lab=VMID}
 T {CORES} 0 -80 0 0 0.3 0.3 {}
 C {lc_pair.sym} 120 0 0 0 {name=xpairi}
 C {lab_pin.sym} 0 -90 0 0 {name=l16 lab=VDD}
@@ -59,6 +60,7 @@ C {lab_pin.sym} 600 0 0 0 {name=l38 lab=VTUNE}
 C {lab_pin.sym} 600 20 0 0 {name=l39 lab=CODE0}
 C {lab_pin.sym} 600 40 0 0 {name=l40 lab=CODE1}
 C {lab_pin.sym} 600 60 0 0 {name=l41 lab=CODE2}
+C {lab_pin.sym} 600 80 0 0 {name=l41b lab=VMID}
 C {cap_bank.sym} 1020 0 0 0 {name=xbankq}
 C {lab_pin.sym} 900 -80 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 900 -60 0 0 {name=l43 lab=VSS}
@@ -68,6 +70,7 @@ C {lab_pin.sym} 900 0 0 0 {name=l46 lab=VTUNE}
 C {lab_pin.sym} 900 20 0 0 {name=l47 lab=CODE0}
 C {lab_pin.sym} 900 40 0 0 {name=l48 lab=CODE1}
 C {lab_pin.sym} 900 60 0 0 {name=l49 lab=CODE2}
+C {lab_pin.sym} 900 80 0 0 {name=l49b lab=VMID}
 T {COUPLING BRANCHES} 0 270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 350 0 0 {name=CC0 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 320 0 0 {name=l50 lab=KNIP}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -170 100 -170 {}
-L 4 -100 330 100 330 {}
-L 4 -100 -170 -100 330 {}
-L 4 100 -170 100 330 {}
+L 4 -100 350 100 350 {}
+L 4 -100 -170 -100 350 {}
+L 4 100 -170 100 350 {}
 L 7 -120 -150 -100 -150 {}
 B 5 -122.5 -152.5 -117.5 -147.5 {name=VDD dir=inout}
 T {VDD} -95 -156 0 0 0.2 0.2 {}
@@ -80,5 +80,8 @@ T {BPQP} -95 264 0 0 0.2 0.2 {}
 L 7 -120 290 -100 290 {}
 B 5 -122.5 287.5 -117.5 292.5 {name=BPQN dir=inout}
 T {BPQN} -95 284 0 0 0.2 0.2 {}
+L 7 -120 310 -100 310 {}
+B 5 -122.5 307.5 -117.5 312.5 {name=VMID dir=inout}
+T {VMID} -95 304 0 0 0.2 0.2 {}
 T {@symname} -40 -190 0 0 0.3 0.3 {}
-T {@name} -40 335 0 0 0.2 0.2 {}
+T {@name} -40 355 0 0 0.2 0.2 {}
