@@ -37,9 +37,9 @@ xb vdd_b 0 ibias_b b_ref b_enable b_rst_n b_code0 b_code1 b_code2 vtune_b b_ip b
 * The high start is 1.7 V, the lowest supply, at every corner. Nets inside the
 * drawn qvco carry their extracted names (xbanki_a0 for xbanki.a0).
 .ic v(xa.xcore.taili)=0 v(xa.xcore.tailq)=0 v(xa.xcore.vbn)=0 v(xa.xcore.vbp)=0 v(xa.xcore.nb)=0
-+ v(xa.xcore.hold)=0 v(xa.xcore.repl)=0 v(xa.det)=0 v(xa.xcore.strobe)=0 v(xa.clk)=0 v(xa.xcore.refg)=0 v(xa.xcore.endly)=0
++ v(xa.xcore.hold)=0 v(xa.xcore.repl)=0 v(xa.det)=0 v(xa.xcore.strobe)=0 v(xa.clk)=0 v(xa.xcore.refg)=0 v(xa.xcore.endly)=0 v(xa.xcore.endlya)=0
 + v(xa.bias_en)=0 v(xa.det_en)=0 v(xa.xcore.xbias.enb)=0 v(xa.xcore.xbias.tg)=0
-+ v(xa.xcore.xbias.nx)=0 v(xa.xcore.xbias.pg)=0
++ v(xa.xcore.xbias.nx)=0 v(xa.xcore.xbias.vbnf)=0 v(xa.xcore.xbias.vbpf)=0
 + v(xa.xcore.vmid)=0 v(xa.xcore.xbias.midf)=0 v(xa.xcore.xdetector.enb)=0
 + v(xa.xcore.xdetector.nbd)=0 v(xa.xcore.xdetector.pgd)=0 v(xa.xcore.xdetector.vgr)=0
 + v(xa.xcore.xdetector.vg)=0 v(xa.xcore.xdetector.ns)=0 v(xa.xcore.xdetector.gip)=0
@@ -63,11 +63,11 @@ xb vdd_b 0 ibias_b b_ref b_enable b_rst_n b_code0 b_code1 b_code2 vtune_b b_ip b
 + v(a_timeout)=0
 .ic v(xb.xcore.taili)=1.7 v(xb.xcore.tailq)=1.7 v(xb.xcore.vbn)=1.7 v(xb.xcore.vbp)=1.7
 + v(xb.xcore.nb)=1.7 v(xb.xcore.hold)=1.7 v(xb.xcore.repl)=1.7 v(xb.det)=1.7
-+ v(xb.xcore.strobe)=1.7 v(xb.clk)=1.7 v(xb.xcore.refg)=1.7 v(xb.xcore.endly)=1.7
++ v(xb.xcore.strobe)=1.7 v(xb.clk)=1.7 v(xb.xcore.refg)=1.7 v(xb.xcore.endly)=1.7 v(xb.xcore.endlya)=1.7
 + v(xb.bias_en)=1.7 v(xb.det_en)=1.7
 + v(xb.xcore.xbias.enb)=1.7 v(xb.xcore.xbias.tg)=1.7 v(xb.xcore.xbias.nx)=1.7
 + v(xb.xcore.vmid)=1.7 v(xb.xcore.xbias.midf)=1.7
-+ v(xb.xcore.xbias.pg)=1.7 v(xb.xcore.xdetector.enb)=1.7 v(xb.xcore.xdetector.nbd)=1.7
++ v(xb.xcore.xbias.vbnf)=1.7 v(xb.xcore.xbias.vbpf)=1.7 v(xb.xcore.xdetector.enb)=1.7 v(xb.xcore.xdetector.nbd)=1.7
 + v(xb.xcore.xdetector.pgd)=1.7 v(xb.xcore.xdetector.vgr)=1.7 v(xb.xcore.xdetector.vg)=1.7
 + v(xb.xcore.xdetector.ns)=1.7 v(xb.xcore.xdetector.gip)=1.7 v(xb.xcore.xdetector.gin)=1.7
 + v(xb.xcore.xdetector.gqp)=1.7 v(xb.xcore.xdetector.gqn)=1.7 v(xb.xcore.xdetector.gr)=1.7
@@ -110,7 +110,7 @@ echo "idd_pd_na = $&idd_pd_na"
 let last = length(time) - 1
 let floating_nodes = 0
 let worst = 0
-foreach node xcore.taili xcore.tailq xcore.vbn xcore.vbp xcore.nb xcore.hold xcore.repl det xcore.strobe clk xcore.refg xcore.endly bias_en det_en xcore.xbias.enb xcore.xbias.tg xcore.xbias.nx xcore.xbias.pg xcore.vmid xcore.xbias.midf xcore.xdetector.enb xcore.xdetector.nbd xcore.xdetector.pgd xcore.xdetector.vgr xcore.xdetector.vg xcore.xdetector.ns xcore.xdetector.gip xcore.xdetector.gin xcore.xdetector.gqp xcore.xdetector.gqn xcore.xdetector.gr xcore.xcomparator.enb xcore.xcomparator.ckb xcore.xcomparator.tail xcore.xcomparator.x1 xcore.xcomparator.x2 xcore.xcomparator.d1 xcore.xcomparator.d2 xcore.xcomparator.qa xcore.xcomparator.qb xcore.xcomparator.detb xcore.xcomparator.ba xcore.bnip xcore.bnin xcore.bpip xcore.bpin xcore.bnqp xcore.bnqn xcore.bpqp xcore.bpqn xcore.xqvco.knip xcore.xqvco.kpip xcore.xqvco.knin xcore.xqvco.kpin xcore.xqvco.knqp xcore.xqvco.kpqp xcore.xqvco.knqn xcore.xqvco.kpqn xcore.xqvco.xbanki_a0 xcore.xqvco.xbanki_b0 xcore.xqvco.xbanki_a1 xcore.xqvco.xbanki_b1 xcore.xqvco.xbanki_a2 xcore.xqvco.xbanki_b2 xcore.xqvco.xbanki_codeb0 xcore.xqvco.xbanki_codeb1 xcore.xqvco.xbanki_codeb2 xcore.xqvco.xbankq_a0 xcore.xqvco.xbankq_b0 xcore.xqvco.xbankq_a1 xcore.xqvco.xbankq_b1 xcore.xqvco.xbankq_a2 xcore.xqvco.xbankq_b2 xcore.xqvco.xbankq_codeb0 xcore.xqvco.xbankq_codeb1 xcore.xqvco.xbankq_codeb2
+foreach node xcore.taili xcore.tailq xcore.vbn xcore.vbp xcore.nb xcore.hold xcore.repl det xcore.strobe clk xcore.refg xcore.endly xcore.endlya bias_en det_en xcore.xbias.enb xcore.xbias.tg xcore.xbias.nx xcore.xbias.vbnf xcore.xbias.vbpf xcore.vmid xcore.xbias.midf xcore.xdetector.enb xcore.xdetector.nbd xcore.xdetector.pgd xcore.xdetector.vgr xcore.xdetector.vg xcore.xdetector.ns xcore.xdetector.gip xcore.xdetector.gin xcore.xdetector.gqp xcore.xdetector.gqn xcore.xdetector.gr xcore.xcomparator.enb xcore.xcomparator.ckb xcore.xcomparator.tail xcore.xcomparator.x1 xcore.xcomparator.x2 xcore.xcomparator.d1 xcore.xcomparator.d2 xcore.xcomparator.qa xcore.xcomparator.qb xcore.xcomparator.detb xcore.xcomparator.ba xcore.bnip xcore.bnin xcore.bpip xcore.bpin xcore.bnqp xcore.bnqn xcore.bpqp xcore.bpqn xcore.xqvco.knip xcore.xqvco.kpip xcore.xqvco.knin xcore.xqvco.kpin xcore.xqvco.knqp xcore.xqvco.kpqp xcore.xqvco.knqn xcore.xqvco.kpqn xcore.xqvco.xbanki_a0 xcore.xqvco.xbanki_b0 xcore.xqvco.xbanki_a1 xcore.xqvco.xbanki_b1 xcore.xqvco.xbanki_a2 xcore.xqvco.xbanki_b2 xcore.xqvco.xbanki_codeb0 xcore.xqvco.xbanki_codeb1 xcore.xqvco.xbanki_codeb2 xcore.xqvco.xbankq_a0 xcore.xqvco.xbankq_b0 xcore.xqvco.xbankq_a1 xcore.xqvco.xbankq_b1 xcore.xqvco.xbankq_a2 xcore.xqvco.xbankq_b2 xcore.xqvco.xbankq_codeb0 xcore.xqvco.xbankq_codeb1 xcore.xqvco.xbankq_codeb2
   let difference = abs(v(xa.$node)[last] - v(xb.$node)[last])
   if difference > worst
     let worst = difference

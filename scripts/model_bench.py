@@ -22,7 +22,7 @@ from lo_measure import MeasureError, column, crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__and2_1",
-             "sky130_fd_sc_hd__dlygate4sd3_1", "sky130_fd_sc_hd__dlclkp_1")
+             "sky130_fd_sc_hd__dlygate4sd1_1", "sky130_fd_sc_hd__dlclkp_1")
 
 # COMPARISON RUN
 CORE_TIME = 200e-9               # the bodies settle through their bias resistors for about 150 ns

@@ -38,8 +38,11 @@ xvarqn VSS VTUNE sky130_fd_pr__model__parasitic__diode_ps2dn area=151.9 perim=49
 * clock gate takes its GATE from ENABLE through a delay longer than the and2:
 * a rise of ENABLE while REF is high then passes no runt pulse. DET_EN changes
 * just after a CLK rise, and its clock gate keeps every STROBE pulse whole.
+* The delay is two dlygate4sd1 (about four and2 delays), whose devices are all
+* 0.15 um long: the dlygate4sd3's 0.42/0.5 um hvt pfet bin is doubtful at ss.
 xrefgate REF ENABLE VSS VSS VDD VDD REFG sky130_fd_sc_hd__and2_1
-xendelay ENABLE VSS VSS VDD VDD ENDLY sky130_fd_sc_hd__dlygate4sd3_1
+xendelaya ENABLE VSS VSS VDD VDD ENDLYA sky130_fd_sc_hd__dlygate4sd1_1
+xendelayb ENDLYA VSS VSS VDD VDD ENDLY sky130_fd_sc_hd__dlygate4sd1_1
 xclkgate REFG ENDLY VSS VSS VDD VDD CLK sky130_fd_sc_hd__dlclkp_1
 xstrobe CLK DET_EN VSS VSS VDD VDD STROBE sky130_fd_sc_hd__dlclkp_1
 

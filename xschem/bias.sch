@@ -64,49 +64,20 @@ C {lab_pin.sym} 2780 300 0 0 {name=l38 lab=TG}
 C {lab_pin.sym} 2820 330 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 2820 300 0 0 {name=l40 lab=VSS}
 T {tail Q, same as tail I} 2860 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 300 0 0 {name=MSBP W=12 L=0.5 nf=4 mult=1 ad=1.74 as=2.61 pd=13.16 ps=19.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 270 0 0 {name=l41 lab=VBP}
-C {lab_pin.sym} 3480 300 0 0 {name=l42 lab=NB}
-C {lab_pin.sym} 3520 330 0 0 {name=l43 lab=VSS}
-C {lab_pin.sym} 3520 300 0 0 {name=l44 lab=VSS}
-T {40 uA for VBP, so the bodies recover within 100 ns after the tank common mode falls at wake-up} 3560 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RVBP W=0.35 L=6.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 570 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 0 630 0 0 {name=l46 lab=VBP}
 C {lab_pin.sym} -20 600 0 0 {name=l47 lab=VSS}
-T {7.3k, VBP about VDD - 0.3 V} 60 540 0 0 0.2 0.2 {}
+T {7.3k unit, VBP = VDD - VDD/6 from six like units, so the sheet resistance cancels} 60 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 600 0 0 {name=CVBP model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 570 0 0 {name=l48 lab=VBP}
 C {lab_pin.sym} 700 630 0 0 {name=l49 lab=VDD}
 T {0.25 pF decoupling, small to settle fast at wake-up} 760 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=MSBN W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 570 0 0 {name=l50 lab=PG}
-C {lab_pin.sym} 1380 600 0 0 {name=l51 lab=NB}
-C {lab_pin.sym} 1420 630 0 0 {name=l52 lab=VSS}
-C {lab_pin.sym} 1420 600 0 0 {name=l53 lab=VSS}
-T {10 uA into the VBN mirror} 1460 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 600 0 0 {name=MPDI W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 570 0 0 {name=l54 lab=VDD}
-C {lab_pin.sym} 2080 600 0 0 {name=l55 lab=PG}
-C {lab_pin.sym} 2120 630 0 0 {name=l56 lab=PG}
-C {lab_pin.sym} 2120 600 0 0 {name=l57 lab=VDD}
-T {pfet mirror 1:4, 40 uA into VBN} 2160 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 600 0 0 {name=MPBN W=16 L=0.5 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 570 0 0 {name=l58 lab=VDD}
-C {lab_pin.sym} 2780 600 0 0 {name=l59 lab=PG}
-C {lab_pin.sym} 2820 630 0 0 {name=l60 lab=VBN}
-C {lab_pin.sym} 2820 600 0 0 {name=l61 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 600 0 0 {name=MPUP W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 570 0 0 {name=l62 lab=VDD}
-C {lab_pin.sym} 3480 600 0 0 {name=l63 lab=EN}
-C {lab_pin.sym} 3520 630 0 0 {name=l64 lab=PG}
-C {lab_pin.sym} 3520 600 0 0 {name=l65 lab=VDD}
-T {pfet mirror off in power-down} 3560 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=RVBN W=0.35 L=6.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 870 0 0 {name=l66 lab=VBN}
 C {lab_pin.sym} 0 930 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} -20 900 0 0 {name=l68 lab=VSS}
-T {7.3k, VBN about 0.3 V} 60 840 0 0 0.2 0.2 {}
+T {7.3k unit, VBN = VDD/6 from six like units} 60 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=CVBN model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 870 0 0 {name=l69 lab=VBN}
 C {lab_pin.sym} 700 930 0 0 {name=l70 lab=VSS}
@@ -154,3 +125,68 @@ C {lab_pin.sym} 1420 1230 0 0 {name=lmid9 lab=VSS}
 C {lab_pin.sym} 1420 1200 0 0 {name=lmid10 lab=VSS}
 T {off in power-down, so VMID rises to VDD and holds every off switch off} 1460 1140 0 0 0.2 0.2 {}
 C {iopin.sym} -300 1980 0 0 {name=p10 lab=VMID}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MHLI W=0.42 L=4 nf=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=lbMHLI1 lab=TAILI}
+C {lab_pin.sym} -20 1500 0 0 {name=lbMHLI2 lab=EN}
+C {lab_pin.sym} 20 1530 0 0 {name=lbMHLI3 lab=VSS}
+C {lab_pin.sym} 20 1500 0 0 {name=lbMHLI4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1500 0 0 {name=MHLQ W=0.42 L=4 nf=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 1470 0 0 {name=lbMHLQ1 lab=TAILQ}
+C {lab_pin.sym} 680 1500 0 0 {name=lbMHLQ2 lab=EN}
+C {lab_pin.sym} 720 1530 0 0 {name=lbMHLQ3 lab=VSS}
+C {lab_pin.sym} 720 1500 0 0 {name=lbMHLQ4 lab=VSS}
+T {tail hold: on with EN, it pulls the tail node off VDD as the pull-ups release, before the ramped tail conducts. Long and narrow, so it adds about 1% to the tail while running} 60 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 600 0 0 {name=RVBP1 W=0.35 L=6.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 570 0 0 {name=lbRVBP11 lab=VBP}
+C {lab_pin.sym} 1400 630 0 0 {name=lbRVBP12 lab=VBP1}
+C {lab_pin.sym} 1380 600 0 0 {name=lbRVBP13 lab=VSS}
+T {five units to the foot} 1460 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 600 0 0 {name=RVBP2 W=0.35 L=6.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 570 0 0 {name=lbRVBP21 lab=VBP1}
+C {lab_pin.sym} 2100 630 0 0 {name=lbRVBP22 lab=VBP2}
+C {lab_pin.sym} 2080 600 0 0 {name=lbRVBP23 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2800 600 0 0 {name=RVBP3 W=0.35 L=6.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 570 0 0 {name=lbRVBP31 lab=VBP2}
+C {lab_pin.sym} 2800 630 0 0 {name=lbRVBP32 lab=VBP3}
+C {lab_pin.sym} 2780 600 0 0 {name=lbRVBP33 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 750 0 0 {name=RVBP4 W=0.35 L=6.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 720 0 0 {name=lbRVBP41 lab=VBP3}
+C {lab_pin.sym} 0 780 0 0 {name=lbRVBP42 lab=VBP4}
+C {lab_pin.sym} -20 750 0 0 {name=lbRVBP43 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 750 0 0 {name=RVBP5 W=0.35 L=6.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 720 0 0 {name=lbRVBP51 lab=VBP4}
+C {lab_pin.sym} 700 780 0 0 {name=lbRVBP52 lab=VBPF}
+C {lab_pin.sym} 680 750 0 0 {name=lbRVBP53 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 750 0 0 {name=MSBP W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 720 0 0 {name=lbMSBP1 lab=VBPF}
+C {lab_pin.sym} 2080 750 0 0 {name=lbMSBP2 lab=EN}
+C {lab_pin.sym} 2120 780 0 0 {name=lbMSBP3 lab=VSS}
+C {lab_pin.sym} 2120 750 0 0 {name=lbMSBP4 lab=VSS}
+T {off in power-down, so VBP rises to VDD} 2160 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 1050 0 0 {name=RVBN1 W=0.35 L=6.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 1020 0 0 {name=lbRVBN11 lab=VBNF}
+C {lab_pin.sym} 1400 1080 0 0 {name=lbRVBN12 lab=VBN1}
+C {lab_pin.sym} 1380 1050 0 0 {name=lbRVBN13 lab=VSS}
+T {five units from the head} 1460 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 1050 0 0 {name=RVBN2 W=0.35 L=6.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 1020 0 0 {name=lbRVBN21 lab=VBN1}
+C {lab_pin.sym} 2100 1080 0 0 {name=lbRVBN22 lab=VBN2}
+C {lab_pin.sym} 2080 1050 0 0 {name=lbRVBN23 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2800 1050 0 0 {name=RVBN3 W=0.35 L=6.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 1020 0 0 {name=lbRVBN31 lab=VBN2}
+C {lab_pin.sym} 2800 1080 0 0 {name=lbRVBN32 lab=VBN3}
+C {lab_pin.sym} 2780 1050 0 0 {name=lbRVBN33 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 1350 0 0 {name=RVBN4 W=0.35 L=6.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1320 0 0 {name=lbRVBN41 lab=VBN3}
+C {lab_pin.sym} 0 1380 0 0 {name=lbRVBN42 lab=VBN4}
+C {lab_pin.sym} -20 1350 0 0 {name=lbRVBN43 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 1350 0 0 {name=RVBN5 W=0.35 L=6.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 1320 0 0 {name=lbRVBN51 lab=VBN4}
+C {lab_pin.sym} 700 1380 0 0 {name=lbRVBN52 lab=VBN}
+C {lab_pin.sym} 680 1350 0 0 {name=lbRVBN53 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 1050 0 0 {name=MPBN W=8 L=0.5 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 1020 0 0 {name=lbMPBN1 lab=VDD}
+C {lab_pin.sym} 3480 1050 0 0 {name=lbMPBN2 lab=ENB}
+C {lab_pin.sym} 3520 1080 0 0 {name=lbMPBN3 lab=VBNF}
+C {lab_pin.sym} 3520 1050 0 0 {name=lbMPBN4 lab=VDD}
+T {off in power-down, so VBN falls to VSS. L 0.5: the 0.15 um bin leaked 68 nA at ff, 70 C} 3560 990 0 0 0.2 0.2 {}
