@@ -225,27 +225,61 @@ Body bias at the resistor corner
 --------------------------------
 
 At the crossing ff_passives_high (ff devices, res and cap high, 1.9 V, 70 C)
-the startup testbench reads VBN at 0.418 V and VDD - VBP at 0.420 V, against
+the startup testbench read VBN at 0.418 V and VDD - VBP at 0.420 V, against
 0.2 to 0.4 V in the project rows (0.28 V at ff and 0.30 V at ss). Each
-generator drives a current mirrored from IBIAS into a res_high_po, so the bias
-follows the resistor corner. No fix is made yet, and the case stays open in
-the pending list. A generator current set by a resistor of the same kind would
-cancel the spread.
+generator drove a current mirrored from IBIAS into a res_high_po, so the bias
+followed the resistor corner.
+
+Fix: each level is a divider of six like res_high_po units (0.35/6.5 um), one
+unit against five, so VBN and VDD - VBP are VDD/6 and the sheet resistance
+cancels. A PMOS head switch (VBN) and an NMOS foot switch (VBP) open the
+dividers in power-down. The startup testbench then read 0.313 and 0.315 V at
+ff_passives_high and 0.295 and 0.298 V at tt (``signoff sim`` at each corner
+on the working copy that became revision 838a437, still with the first
+4/0.15 um head switch).
 
 Power-down current at ss
 ------------------------
 
-The sleep testbench reads 154 nA at ss (1.7 V, 0 C) against 45 nA at ff and
-7 nA at tt. No row judges ss, because the specification sets the power-down
-current at ff. A copy of the sleep testbench that probes the ENABLE delay cell
-(``signoff sim`` at ss, averaged over 400 to 600 ns) finds 145 nA through X1
+The sleep testbench read 154 nA at ss (1.7 V, 0 C) against 45 nA at ff and
+7 nA at tt. A copy of the sleep testbench that probed the ENABLE delay cell
+(``signoff sim`` at ss, averaged over 400 to 600 ns) found 145 nA through X1
 and X5 of sky130_fd_sc_hd__dlygate4sd3_1. X1 is its 0.42/0.5 um hvt pfet, and
-it conducts with its gate at VDD. Plain ngspice runs of the same deck outside
+it conducted with its gate at VDD. Plain ngspice runs of the same deck outside
 signoff drew different parameters for that model on each run and stopped on
 the BSIM4 check ("Dsub = -0.0586 is negative", "Pclm = -0.145 is not
-positive"), so the ss model of that bin is suspect. The cell is not changed
-yet. dlygate4sd1, whose devices are all 0.15 um long, would avoid that bin if
-its delay still exceeds the and2's.
+positive"), so the ss model of that bin is suspect.
+
+Fix: the delay is two sky130_fd_sc_hd__dlygate4sd1_1 in series, whose devices
+are all 0.15 um long (about 220 ps at ff against 55 ps for the and2, from the
+kit's ff Liberty). The sleep testbench then read 8.3 nA at ss and 45.3 nA at
+ff, and a project row holds power-down within 200 nA at every corner.
+
+Leaking head switch of the VBN divider
+--------------------------------------
+
+The first head switch of the new VBN divider was a 4/0.15 um pfet. The sleep
+testbench at ff then read 113.6 nA, up from 45 nA. A hand operating point of
+the bias cell in power-down at ff, 70 C put 68 nA through that pfet alone
+with its gate at VDD. An 8/0.5 um pfet leaks a few fA there and moves VBN by
+3 mV at ff while running, so the head switch is 8/0.5 um.
+
+Tail node above VDD at wake-up
+------------------------------
+
+When BIAS_EN rises, the tail pull-ups release while the tail mirror's gate is
+still ramping, so the tail node floats at VDD and the rising NMOS bodies and
+the tail gate push it up through their junction and overlap capacitances.
+The wake testbench at ff read 2.04 V on TAILI and TAILQ 12.6 ns after BIAS_EN.
+A first hold device, a 15/0.5 um slice of the tail mirror on the unramped
+gate NB, changed nothing: NB rises no faster than the ramp, because the
+50 uA from IBIAS charges the ramp capacitor through NB.
+
+Fix: a 0.42/4 um nfet on EN from each tail node to VSS. It pulls the node off
+VDD as soon as the pull-ups release and adds about 30 uA to the supply while
+running. The wake testbench at ff read 1.914 V at most on both tail nodes, and
+a 0.42/2 um device 1.907 V (``signoff sim`` at ff, revision 838a437 and a
+copy of it with the shorter device).
 
 Drifting tank capacitance in the model fit
 ------------------------------------------
