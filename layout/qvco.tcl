@@ -710,6 +710,8 @@ proc draw_cap_bank {} {
     box values 0 0 0 0
 }
 
+# COUPLING BRANCHES
+
 proc coupling_square {layer x y size} {
     set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] \
@@ -722,12 +724,7 @@ proc coupling_via1 {x y} {
     coupling_square via1 $x $y 0.26
 }
 
-proc coupling_track {x1 x2 y width} {
-    set half [expr {$width / 2.0}]
-    rect m1 [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
+# Contact row across both halves of an Rs head, joined on metal2
 proc coupling_head {x y pitch width} {
     set half [expr {$width / 2.0 - 0.5}]
     foreach side {-1 1} {
@@ -750,39 +747,65 @@ proc coupling_device {generator name params} {
     return $cell
 }
 
-proc coupling_place {cell orient x y name} {
+# Instance mirrored toward side d (-1 left) and half s (-1 below the axis)
+proc coupling_place {cell d s x y name} {
+    set orient [dict get {-1,1 0 1,1 h -1,-1 v 1,-1 180} $d,$s]
     set x [format %.3f [expr {round($x / 0.005) * 0.005}]]
     set y [format %.3f [expr {round($y / 0.005) * 0.005}]]
+    select clear
     getcell $cell $orient child 0 0 parent ${x}um ${y}um
     identify $name
+    select clear
 }
 
+# The coupling cell lies between the cores, with the axis at y = 0. Every
+# shape is drawn for one half s (1 toward the I core) and one side d (-1
+# toward the P tanks) and repeated by mirroring, so each core is symmetric
+# about its own P/N axis and the halves are mirror images. The nets follow the
+# quadrature rotation: the MIMs of the I half hang on IP and IN and drive the
+# Q bodies, those of the Q half drive the I bodies, and each half's Rs, Rb and
+# crossing feed the core beside it.
 proc draw_coupling {} {
     # DEVICE SIZES
-    set cap_side 20.0       ;# Cc, square MIM
-    set rs_width 5.73       ;# each of the two parallel halves
+    set cap_side 20.0             ;# Cc, square MIM
+    set rs_width 5.73             ;# each of the two parallel halves
     set rs_length 7.9
     set rb_length 19.0
 
-    # WIDTHS
-    set wire 0.4            ;# body wires and crossing tracks
-    set bus 0.6             ;# VBN, VBP buses and straps
-    set ring 0.6            ;# VSS tap ring
-    set tank 2.0
-    set clearance 2.4       ;# body wire to MIM outline
+    # FLOORPLAN
+    set core_y 96.0               ;# pair edge from the axis
+    set trunk_in 1.0              ;# tank trunks from the centre line
+    set trunk_out 1.6
+    set mim_x [expr {$trunk_out + $cap_side / 2.0 + 0.93}]
+    array set mim_y {N 11.6 P 33.6}
+    array set lane_near {N 32.0 P 33.0}   ;# nodes of this half's MIMs
+    array set lane_far {N 35.0 P 36.0}    ;# nodes of the far half's MIMs
+    set walls {31.0 34.0}
+    set outer_wall 37.0
+    set wall_reach 34.5
+    set tracks {51.0 52.0 53.0 54.0}
+    set guards {50.0 55.0}           ;# VSS tracks that give the outer tracks inner neighbours
+    set track_end 36.3
+    array set rs_x {N 8.5 P 23.0}
+    array set pin_x {N 6.245 P 17.0}      ;# body pins of the pair
+    set rs_y 62.1
+    set rs_head 4.95
+    set rs_pitch 6.21
+    set rb_y 80.8
+    set rb_head 10.5
+    set vbn_y 93.4
+    set vbp_y 94.6
+    set vbn_x 46.0
+    set vbp_x 45.0
+    set vss_x 51.0
 
-    # GENERATOR OUTLINES
-    set mim_half [expr {$cap_side / 2.0 + 0.93}]
-    set mim_height [expr {$cap_side + 0.4}]
-    set plate_edge [expr {$cap_side / 2.0 + 0.535}]
-    set mim_pitch [expr {$cap_side + 1.34}]
-    set rs_pitch [expr {$rs_width + 0.48}]     ;# halves of one Rs
-    set rs_span [expr {($rs_pitch + $rs_width) / 2.0}]
-    set rs_head [expr {$rs_length / 2.0 + 1.0}]
-    set rs_end [expr {$rs_length / 2.0 + 2.08}]
-    set rb_span [expr {$rb_length + 2.0}]
+    # Instance numbers follow the schematic. Tracks of the crossing are
+    # chosen by exit side and row, so that the dummy and the real crossing
+    # give each net the same wiring.
+    array set mim_index {1,-1,N 6 1,-1,P 7 1,1,N 4 1,1,P 5 -1,-1,N 0 -1,-1,P 1 -1,1,N 2 -1,1,P 3}
+    array set branch_index {1,-1,N 0 1,-1,P 1 1,1,N 2 1,1,P 3 -1,-1,N 4 -1,-1,P 5 -1,1,N 6 -1,1,P 7}
+    array set track {-1,N 0 -1,P 1 1,P 2 1,N 3}
 
-    # Start from an empty cell, because load reads any coupling.mag on the path.
     load coupling -silent
     edit
     box -2000um -2000um 2000um 2000um
@@ -806,247 +829,125 @@ proc draw_coupling {} {
     dict set params guard 0
     set rb_cell [coupling_device sky130_fd_pr__res_high_po_0p35 coupling_rb $params]
 
-    # COLUMN POSITIONS
-    # Left half from the vertical centre line outwards. Each column has its
-    # Rs with the wire going up on one side and the wire going down on the
-    # other. The right half mirrors the devices, but its up and down wires
-    # are swapped, so the row region is symmetric under a half turn, which
-    # maps every I-core body net onto its Q-core counterpart.
-    # The wire between an Rs and its MIM pair runs beside one row only and
-    # loads that tank alone, so it is kept well clear of the MIM to hold the
-    # IP/QP and IN/QN difference to about 0.3 fF.
-    set pass [expr {$rs_span + 0.7}]
-    set up(1) -3.0
-    set rs(1) [expr {$up(1) - $pass}]
-    set down(1) [expr {$rs(1) - $pass}]
-    set mim_x(1) [expr {$down(1) - $clearance - $mim_half}]
-    set mim_x(0) [expr {$mim_x(1) - $mim_pitch}]
-    set down(0) [expr {$mim_x(0) - $mim_half - $clearance}]
-    set rs(0) [expr {$down(0) - $pass}]
-    set up(0) [expr {$rs(0) - $pass}]
-
-    # Body pins are placed at fixed positions, independent of the Rs columns,
-    # to line up with the cores above and below. Rb heads reach from the pin
-    # towards the tank, which runs in the gap between them.
-    set pin(0) -51.25
-    set pin(1) -2.0
-    set tank_x [expr {($pin(0) + $pin(1)) / 2.0}]
-    set rb_reach [expr {$rb_span + 1.08}]
-    if {$pin(1) - $pin(0) - 2.0 * $rb_reach < $tank + 2.0} {
-        error "coupling: Rb heads leave no room for the tank wire"
-    }
-    if {$pin(0) < $up(0) + 1.0} {
-        error "coupling: outer body pin is off its column"
-    }
-    if {abs($tank_x - ($mim_x(0) + $mim_x(1)) / 2.0) > $mim_pitch - $tank} {
-        error "coupling: tank gap is off the MIM pair"
-    }
-    foreach c {0 1} {
-        set m [expr {3 - $c}]
-        foreach name {mim_x rs pin} {
-            set ${name}($m) [expr {-[set ${name}($c)]}]
-        }
-        set up($m) [expr {-$down($c)}]
-        set down($m) [expr {-$up($c)}]
-    }
-    array set facing {0 -1 1 1 2 -1 3 1}
-    array set flip {0 0 1 h 2 0 3 h}
-    set strap_n [expr {1.4 - $up(0)}]
-    set strap_p [expr {$strap_n + 1.0}]
-    set edge_x [expr {$strap_p + 1.5}]
-
-    array set rb_dir {0 1 1 -1 2 1 3 -1}
-
-    # HEIGHTS
-    # The bottom plates keep 1.2 um (capm.2b) from the VSS strip on the axis.
-    # Only 0.6 um is left between a row and its crossing block, which holds
-    # the cell edge at 31.6 um where the core links expect it.
-    set shield 0.4          ;# VSS strip between the rows
-    set plate_inner [expr {$shield / 2.0 + 1.2}]
-    set rs_y [expr {0.6 + $rs_end}]
-    set body_y [expr {$rs_y - $rs_head}]
-    set k_y [expr {$rs_y + $rs_head}]
-    set mim_y [expr {$plate_inner + $mim_height / 2.0}]
-    set plate_top [expr {$plate_inner + $mim_height}]
-    set row_top [expr {max($plate_top, $rs_y + $rs_end)}]
-    set block_y [expr {$row_top + 0.6}]
-    set block_top [expr {$block_y + 4.0}]
-    set vbp_y [expr {$block_top + 1.0}]
-    set vbn_y [expr {$vbp_y + 1.0}]
-    set rb_y [expr {$vbn_y + 1.3}]
-    set edge_y [expr {$rb_y + 1.3 + $ring}]
-
-    # NETLIST NAMES
-    # Instance numbers follow the schematic, per row and column.
-    array set branch {top,0 6 top,1 7 top,2 5 top,3 4 bottom,0 0 bottom,1 1 bottom,2 3 bottom,3 2}
-    array set rb_branch {top,0 0 top,1 1 top,2 3 top,3 2 bottom,0 4 bottom,1 5 bottom,2 7 bottom,3 6}
-    array set pin_name {top,0 BNIP top,1 BPIP top,2 BPIN top,3 BNIN bottom,0 BNQP bottom,1 BPQP bottom,2 BPQN bottom,3 BNQN}
-    array set rb_bias {0 n 1 p 2 p 3 n}
-
-    # MIM ROWS AND RS
-    foreach row {top bottom} s {1 -1} {
-        foreach c {0 1 2 3} {
-            set index $branch($row,$c)
-            coupling_place $mim $flip($c) $mim_x($c) [expr {$s * $mim_y}] xcc$index
-            coupling_place $rs_cell 0 $rs($c) [expr {$s * $rs_y}] xrs$index
-
-            # top plate to the far Rs head
-            set y [expr {$s * $k_y}]
-            coupling_head $rs($c) $y $rs_pitch $rs_width
-            coupling_square via2 $rs($c) $y 0.28
-            coupling_square m3 $rs($c) $y 0.6
-            coupling_square via3 $rs($c) $y 0.32
-            set plate [expr {$mim_x($c) + $facing($c) * ($plate_edge - 0.6)}]
-            set tab [expr {$s * min($k_y, $mim_y + $cap_side / 2.0 - 0.7)}]
-            rect m4 [expr {$rs($c) + $facing($c) * 0.3}] [expr {$tab - 0.4}] \
-                $plate [expr {$tab + 0.4}]
-            rect m4 [expr {$rs($c) - 0.3}] [expr {min($y, $tab) - 0.4}] \
-                [expr {$rs($c) + 0.3}] [expr {max($y, $tab) + 0.4}]
-
-            # near Rs head to its body wire
-            set y [expr {$s * $body_y}]
-            set target [expr {$s > 0 ? $down($c) : $up($c)}]
-            coupling_head $rs($c) $y $rs_pitch $rs_width
-            rect m2 $rs($c) [expr {$y - $wire / 2.0}] $target [expr {$y + $wire / 2.0}]
-        }
-    }
-
-    # BODY WIRES
-    foreach c {0 1 2 3} {
-        rect m2 [expr {$up($c) - $wire / 2.0}] [expr {-$body_y - $wire / 2.0}] \
-            [expr {$up($c) + $wire / 2.0}] $block_top
-        rect m2 [expr {$down($c) - $wire / 2.0}] [expr {$body_y + $wire / 2.0}] \
-            [expr {$down($c) + $wire / 2.0}] [expr {-$block_top}]
-        foreach s {1 -1} {
-            rect m2 [expr {$pin($c) - $wire / 2.0}] [expr {$s * $block_y}] \
-                [expr {$pin($c) + $wire / 2.0}] [expr {$s * $edge_y}]
-        }
-    }
-
-    # CROSSING AND DUMMY
-    # Both blocks have the same shapes, turned by half a turn. Below the
-    # bottom row the vias swap the Q bodies to the far half. Above the top row
-    # they keep every I body in its own half and leave the rest of its track as
-    # a dead-end stub that crosses the other wires as the real tracks do.
-    # The P tracks run between the two long N tracks to keep those apart.
-    foreach c {0 1 2 3} {
-        set far [expr {3 - $c}]
-        set y [expr {-($block_y + 0.5 + $c)}]
-        coupling_track $down($c) $pin($far) $y $wire
-        coupling_via1 $down($c) $y
-        coupling_via1 $pin($far) $y
-
-        set y [expr {$block_y + 0.5 + $far}]
-        coupling_track $up($c) $pin($far) $y $wire
-        coupling_via1 $up($c) $y
-        coupling_via1 $pin($c) $y
-    }
-
-    # BIAS BUSES
     foreach s {1 -1} {
-        foreach strap [list $strap_n $strap_p] y [list $vbn_y $vbp_y] {
-            set y [expr {$s * $y}]
-            rect m1 [expr {-$strap - $bus / 2.0}] [expr {$y - $bus / 2.0}] \
-                [expr {$strap + $bus / 2.0}] [expr {$y + $bus / 2.0}]
-            coupling_via1 $strap $y
-            coupling_via1 [expr {-$strap}] $y
-        }
-    }
-    foreach side {1 -1} {
-        foreach strap [list $strap_n $strap_p] y [list $vbn_y $vbp_y] {
-            set x [expr {$side * $strap}]
-            rect m2 [expr {$x - $bus / 2.0}] [expr {-$y - $bus / 2.0}] \
-                [expr {$x + $bus / 2.0}] [expr {$y + $bus / 2.0}]
-        }
-    }
+        foreach d {-1 1} {
+            # TANK TRUNK
+            rect m3 [expr {$d * $trunk_in}] [expr {$s * 1.4}] [expr {$d * $trunk_out}] [expr {$s * ($core_y + 0.5)}]
 
-    # RB
-    foreach row {top bottom} s {1 -1} {
-        set y [expr {$s * $rb_y}]
-        foreach c {0 1 2 3} {
-            set near $pin($c)
-            set far [expr {$near + $rb_dir($c) * $rb_span}]
-            coupling_place $rb_cell 90 [expr {($near + $far) / 2.0}] $y xrb$rb_branch($row,$c)
-            foreach x [list $near $far] {
-                rect m1 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
+            foreach r {N P} {
+                # MIM AND ITS LANE
+                # The nodes of the I half run down the near lane and move to
+                # the far lane past the Q half's MIMs. Those of the Q half
+                # cross the near lane under a VSS plate to the far lane.
+                set y [expr {$s * $mim_y($r)}]
+                coupling_place $mim $d $s [expr {$d * $mim_x}] $y xcc$mim_index($s,$d,$r)
+                set lane [expr {$s > 0 ? $lane_near($r) : $lane_far($r)}]
+                rect m4 [expr {$d * ($mim_x + 10.0)}] [expr {$y - 0.4}] [expr {$d * ($lane + 0.3)}] [expr {$y + 0.4}]
+                via [expr {$d * $lane}] $y 3
+                via [expr {$d * $lane}] $y 2
+                set near [expr {$d * $lane_near($r)}]
+                set far [expr {$d * $lane_far($r)}]
+                if {$s > 0} {
+                    set jog [expr {$r eq "N" ? -37.0 : -36.0}]
+                    rect m2 [expr {$near - 0.2}] [expr {$jog - 0.2}] [expr {$near + 0.2}] $y
+                    rect m2 [expr {min($near, $far) - 0.2}] [expr {$jog - 0.2}] [expr {max($near, $far) + 0.2}] [expr {$jog + 0.2}]
+                    rect m2 [expr {$far - 0.2}] [expr {-[lindex $guards end] - 0.3}] [expr {$far + 0.2}] [expr {$jog + 0.2}]
+                } else {
+                    rect m2 [expr {$far - 0.2}] $y [expr {$far + 0.2}] [expr {[lindex $guards end] + 0.3}]
+                    rect m3 [expr {$d * 30.75}] [expr {$y - 0.9}] [expr {$d * 34.25}] [expr {$y + 0.9}]
+                    foreach x $walls {
+                        coupling_square via2 [expr {$d * $x}] $y 0.28
+                    }
+                }
+
+                # RS
+                set index $branch_index($s,$d,$r)
+                set x [expr {$d * $rs_x($r)}]
+                coupling_place $rs_cell $d $s $x [expr {$s * $rs_y}] xrs$index
+                set k_y [expr {$s * ($rs_y - $rs_head)}]
+                coupling_head $x $k_y $rs_pitch $rs_width
+                rect m2 [expr {$x - 0.2}] [expr {$s * ([lindex $guards 0] - 0.3)}] [expr {$x + 0.2}] $k_y
+                set b_y [expr {$s * ($rs_y + $rs_head)}]
+                coupling_head $x $b_y $rs_pitch $rs_width
+
+                # RB over the outer half of Rs
+                set rb [expr {$d * ($rs_x($r) + $rs_pitch / 2.0)}]
+                coupling_place $rb_cell $d $s $rb [expr {$s * $rb_y}] xrb$index
+                rect m1 [expr {$rb - 0.3}] $b_y [expr {$rb + 0.3}] [expr {$s * ($rb_y - $rb_head)}]
+                set top [expr {$s * ($rb_y + $rb_head)}]
+                if {$r eq "N"} {
+                    rect m1 [expr {$rb - 0.3}] $top [expr {$rb + 0.3}] [expr {$s * $vbn_y}]
+                } else {
+                    coupling_via1 $rb $top
+                    rect m2 [expr {$rb - 0.2}] $top [expr {$rb + 0.2}] [expr {$s * $vbp_y}]
+                }
+
+                # BODY LINE to the pair's pin
+                set pin [expr {$d * $pin_x($r)}]
+                rect m2 [expr {min($x, $pin) - 0.3}] [expr {$b_y - 0.4}] [expr {max($x, $pin) + 0.3}] [expr {$b_y + 0.4}]
+                via $pin $b_y 2
+                rect m3 [expr {$pin - 0.25}] $b_y [expr {$pin + 0.25}] [expr {$s * ($core_y + 0.5)}]
             }
-            coupling_via1 $near $y
-            if {$rb_bias($c) eq "n"} {
-                rect m1 [expr {$far - $wire / 2.0}] $y [expr {$far + $wire / 2.0}] [expr {$s * $vbn_y}]
-            } else {
-                set bus_y [expr {$s * $vbp_y}]
-                coupling_via1 $far $y
-                rect m2 [expr {$far - $wire / 2.0}] $y [expr {$far + $wire / 2.0}] $bus_y
-                coupling_via1 $far $bus_y
+
+            # LANE WALLS
+            foreach x $walls {
+                rect m2 [expr {$d * $x - 0.25}] -$wall_reach [expr {$d * $x + 0.25}] $wall_reach
             }
         }
-    }
 
-    # TANK WIRES
-    foreach s {1 -1} {
-        foreach x [list $tank_x [expr {-$tank_x}]] {
-            rect m3 [expr {$x - $tank / 2.0}] [expr {$s * ($plate_top - 0.5)}] \
-                [expr {$x + $tank / 2.0}] [expr {$s * $edge_y}]
+        # CROSSING AND DUMMY
+        # Every entry and exit line spans all four tracks with a pad at each
+        # crossing, and only the vias differ: the Q half's crossing takes
+        # each node to the far side, the I half's dummy keeps it on its side.
+        foreach y [concat $tracks $guards] {
+            rect m1 -$track_end [expr {$s * $y - 0.2}] $track_end [expr {$s * $y + 0.2}]
+        }
+        foreach d {-1 1} {
+            foreach y $guards {
+                rect m1 [expr {$d * $track_end}] [expr {$s * $y - 0.2}] [expr {$d * $outer_wall}] [expr {$s * $y + 0.2}]
+                coupling_via1 [expr {$d * $outer_wall}] [expr {$s * $y}]
+            }
+            foreach r {N P} {
+                foreach y [concat $tracks $guards] {
+                    foreach x [list $lane_far($r) $rs_x($r)] {
+                        coupling_square m1 [expr {$d * $x}] [expr {$s * $y}] 0.5
+                        coupling_square m2 [expr {$d * $x}] [expr {$s * $y}] 0.5
+                    }
+                }
+                set entry [expr {$s > 0 ? $d : -$d}]
+                set y [expr {$s * [lindex $tracks $track($d,$r)]}]
+                coupling_square via1 [expr {$entry * $lane_far($r)}] $y 0.26
+                coupling_square via1 [expr {$d * $rs_x($r)}] $y 0.26
+            }
+        }
+
+        # BIAS BUSES
+        rect m1 [expr {-$vbn_x - 0.3}] [expr {$s * $vbn_y - 0.3}] [expr {$vbn_x + 0.3}] [expr {$s * $vbn_y + 0.3}]
+        rect m2 [expr {-$vbp_x - 0.3}] [expr {$s * $vbp_y - 0.3}] [expr {$vbp_x + 0.3}] [expr {$s * $vbp_y + 0.3}]
+        foreach d {-1 1} {
+            coupling_via1 [expr {$d * $vbn_x}] [expr {$s * $vbn_y}]
         }
     }
 
-    # VSS RING
-    set inner_x [expr {$edge_x - $ring}]
-    set inner_y [expr {$edge_y - $ring}]
-    set middle_x [expr {$edge_x - $ring / 2.0}]
-    set middle_y [expr {$edge_y - $ring / 2.0}]
-    foreach s {1 -1} {
-        set sides [list \
-            [list -$edge_x [expr {$s * $inner_y}] $edge_x [expr {$s * $edge_y}]] \
-            [list [expr {$s * $inner_x}] -$edge_y [expr {$s * $edge_x}] $edge_y]]
-        set cuts [list \
-            [list [expr {-$middle_x}] [expr {$s * $middle_y - 0.085}] $middle_x [expr {$s * $middle_y + 0.085}]] \
-            [list [expr {$s * $middle_x - 0.085}] [expr {-$middle_y}] [expr {$s * $middle_x + 0.085}] $middle_y]]
-        foreach shape $sides cut $cuts {
-            foreach layer {psd li m1} {
-                rect $layer {*}$shape
-            }
-            rect psc {*}$cut
-            rect mcon {*}$cut
+    foreach d {-1 1} {
+        rect m2 [expr {$d * $vbn_x - 0.3}] -$vbn_y [expr {$d * $vbn_x + 0.3}] $vbn_y
+        rect m2 [expr {$d * $vbp_x - 0.3}] -$vbp_y [expr {$d * $vbp_x + 0.3}] $vbp_y
+        rect m2 [expr {$d * $outer_wall - 0.25}] [expr {-[lindex $guards end] - 0.5}] \
+            [expr {$d * $outer_wall + 0.25}] [expr {[lindex $guards end] + 0.5}]
+        foreach x [concat $walls $outer_wall] {
+            coupling_square m3 [expr {$d * $x}] 0 0.6
+            coupling_square via2 [expr {$d * $x}] 0 0.28
         }
     }
 
     # AXIS SHIELD
-    # The I and Q tank bottom plates face each other across the axis. The
-    # strip lies in their own metal3 plane, because one on metal4 leaves the
-    # plate-to-plate coupling almost untouched.
-    rect m3 -$middle_x [expr {-$shield / 2.0}] $middle_x [expr {$shield / 2.0}]
-    foreach side {-1 1} {
-        set x [expr {$side * $middle_x}]
-        coupling_via1 $x 0
-        coupling_square m2 $x 0 0.6
-        coupling_square via2 $x 0 0.28
-        coupling_square m3 $x 0 0.6
-    }
-
-    # PINS
-    set port 1
-    foreach name {IP IN QP QN} x [list $tank_x [expr {-$tank_x}] $tank_x [expr {-$tank_x}]] \
-        s {1 1 -1 -1} {
-        port_pin $name $port m3 [expr {$x - $tank / 2.0}] [expr {$s * ($edge_y - 1.0)}] \
-            [expr {$x + $tank / 2.0}] [expr {$s * $edge_y}]
-        incr port
-    }
-    foreach row {top bottom} s {1 -1} {
-        foreach c {0 1 2 3} {
-            port_pin $pin_name($row,$c) $port m2 [expr {$pin($c) - $wire / 2.0}] \
-                [expr {$s * ($edge_y - 1.0)}] [expr {$pin($c) + $wire / 2.0}] [expr {$s * $edge_y}]
-            incr port
-        }
-    }
-    foreach side {-1 1} {
-        set edge [expr {$side * $edge_x}]
-        foreach name {VBN VBP} strap [list $strap_n $strap_p] y {1.5 -1.5} number [list $port [expr {$port + 1}]] {
-            set x [expr {$side * $strap}]
-            coupling_square via2 $x $y 0.28
-            port_pin $name $number m3 $edge [expr {$y - 0.3}] [expr {$x - $side * 0.3}] [expr {$y + 0.3}]
-        }
-        port_pin VSS [expr {$port + 2}] m1 $edge -0.3 [expr {$edge - $side * $ring}] 0.3
+    # The I and Q tank plates face each other across the axis. The strip lies
+    # in their own metal3 plane and ties the lane walls to the VSS trunks. A
+    # metal4 strip above it parts the top plates of the two MIM rows.
+    rect m3 -$vss_x -0.2 $vss_x 0.2
+    rect m4 [expr {-$mim_x - 11.5}] -0.2 [expr {$mim_x + 11.5}] 0.2
+    foreach d {-1 1} {
+        via [expr {$d * ($mim_x + 11.25)}] 0 3
     }
 
     select clear
@@ -1136,9 +1037,9 @@ proc draw_qvco_core {} {
     # BUSES TO THE CORE EDGES
     foreach side {-1 1} {
         rect m2 [expr {$side * $pair_half}] $vdd_low [expr {$side * $half_width}] $vdd_high
+        rect m1 [expr {$side * $pair_half}] $vss_low [expr {$side * $half_width}] $vss_high
+        rect m2 [expr {$side * $pair_half}] $tail_low [expr {$side * $half_width}] $tail_high
     }
-    rect m1 -$half_width $vss_low -$pair_half $vss_high
-    rect m2 $pair_half $tail_low $half_width $tail_high
 
     # PULL-UPS
     set params [sky130::sky130_fd_pr__pfet_01v8_defaults]
@@ -1172,7 +1073,7 @@ proc draw_qvco_core {} {
     # ENABLE
     # EN crosses the pair on metal4 right above the VDD bus, which shields it
     # from the devices below.
-    rect m4 -$half_width [expr {$vdd_y - 0.25}] [expr {$enable_x + 0.25}] [expr {$vdd_y + 0.25}]
+    rect m4 -$half_width [expr {$vdd_y - 0.25}] $half_width [expr {$vdd_y + 0.25}]
     foreach side {-1 1} {
         set x [expr {$side * $enable_x}]
         via $x $vdd_y 3
@@ -1187,77 +1088,15 @@ proc draw_qvco_core {} {
     box values 0 0 0 0
 }
 
-# Wiring between the coupling cell and one core, drawn for the I side (s = 1)
-# and mirrored for the Q side (s = -1). Names gives the side's body ports in
-# the order BNP BNN BPP BPN.
-proc qvco_link {s names core_y} {
-    set edge 31.6                 ;# coupling edge
-    set tank 2.0
-    set wire 0.4
-    set stub 0.5                  ;# width of the pair's pins
-    set tank_pin 26.625           ;# coupling pins, from the centre line
-    set nbody_pin 51.25
-    set pbody_pin 2.0
-    set trunk_in 1.0              ;# pair pins
-    set trunk_out 1.6
-    set nbody_from 6.245
-    set pbody_from 17.0
-    set tank_top [expr {$edge + $tank}]
-    set nbody_low [expr {$tank_top + 1.2}]
-    set nbody_high [expr {$nbody_low + $wire}]
-    set pbody_y [expr {$nbody_high + 0.5}]
-    set drop_y [expr {$edge + 0.4}]
-    lassign $names port(BNP) port(BNN) port(BPP) port(BPN)
-
-    foreach side {-1 1} nbody {BNP BNN} pbody {BPP BPN} {
-        # tank
-        rect m3 [expr {$side * ($tank_pin + $tank / 2.0)}] [expr {$s * $edge}] \
-            [expr {$side * $trunk_in}] [expr {$s * $tank_top}]
-        rect m3 [expr {$side * $trunk_out}] [expr {$s * $tank_top}] \
-            [expr {$side * $trunk_in}] [expr {$s * $core_y}]
-
-        # NMOS body on metal3, held 1.2 um off the tank
-        set from [expr {$side * $nbody_from}]
-        set pin [expr {$side * $nbody_pin}]
-        rect m3 [expr {$from - $stub / 2.0}] [expr {$s * $nbody_low}] \
-            [expr {$from + $stub / 2.0}] [expr {$s * $core_y}]
-        rect m3 [expr {$pin - $side * $wire / 2.0}] [expr {$s * $nbody_low}] \
-            [expr {$from + $side * $stub / 2.0}] [expr {$s * $nbody_high}]
-        rect m3 [expr {$pin - $wire / 2.0}] [expr {$s * ($edge + 0.2)}] \
-            [expr {$pin + $wire / 2.0}] [expr {$s * $nbody_high}]
-        rect via2 [expr {$pin - 0.14}] [expr {$s * ($drop_y - 0.14)}] \
-            [expr {$pin + 0.14}] [expr {$s * ($drop_y + 0.14)}]
-        rect m2 [expr {$pin - $wire / 2.0}] [expr {$s * $edge}] \
-            [expr {$pin + $wire / 2.0}] [expr {$s * ($drop_y + 0.2)}]
-        qvco_pin $port($nbody) m3 [expr {$pin - $wire / 2.0}] [expr {$s * ($edge + 1.4)}] \
-            [expr {$pin + $wire / 2.0}] [expr {$s * ($edge + 2.4)}]
-
-        # PMOS body on metal2, across the NMOS body and the tank
-        set from [expr {$side * $pbody_from}]
-        set pin [expr {$side * $pbody_pin}]
-        rect m3 [expr {$from - $stub / 2.0}] [expr {$s * ($pbody_y - 0.165)}] \
-            [expr {$from + $stub / 2.0}] [expr {$s * $core_y}]
-        rect via2 [expr {$from - 0.14}] [expr {$s * ($pbody_y - 0.14)}] \
-            [expr {$from + 0.14}] [expr {$s * ($pbody_y + 0.14)}]
-        rect m2 [expr {$from + $side * $wire / 2.0}] [expr {$s * ($pbody_y - $wire / 2.0)}] \
-            [expr {$pin - $side * $wire / 2.0}] [expr {$s * ($pbody_y + $wire / 2.0)}]
-        rect m2 [expr {$pin - $wire / 2.0}] [expr {$s * $edge}] \
-            [expr {$pin + $wire / 2.0}] [expr {$s * ($pbody_y + $wire / 2.0)}]
-        qvco_pin $port($pbody) m2 [expr {$pin - $wire / 2.0}] [expr {$s * ($edge + 2.6)}] \
-            [expr {$pin + $wire / 2.0}] [expr {$s * ($edge + 3.6)}]
-    }
-}
-
 proc draw_qvco {} {
     load qvco -silent
     edit
     box values 0 0 0 0
 
     # FLOORPLAN
-    set core_y 36.4               ;# core bottom edge from the axis
-    set coupling_x 81.58          ;# coupling half width
+    set core_y 96.0               ;# core bottom edge from the axis
     set core_half 31.6
-    set left -92.0
+    set edge 60.0                 ;# left and right edges
     set pair_top 34.71            ;# bank origin in the core frame
 
     # CELLS
@@ -1278,16 +1117,13 @@ proc draw_qvco {} {
     upsidedown
     select clear
 
-    # LINKS TO THE COUPLING CELL
-    qvco_link 1 {BNIP BNIN BPIP BPIN} $core_y
-    qvco_link -1 {BNQP BNQN BPQP BPQN} $core_y
-
-    # SHARED BUSES
-    # Trunks on metal3 pass the coupling cell on the left. Feeds run from the
-    # core edge at the core's own pin layer, and the labelled one of each net
-    # goes on to the left edge.
-    set trunks {VSS -83.2 2.0 VDD -85.6 2.0 VTUNE -87.3 0.6 EN -88.3 0.6
-                CODE0 -89.3 0.6 CODE1 -90.3 0.6 CODE2 -91.3 0.6}
+    # SHARED TRUNKS
+    # Each shared net has a trunk on metal3 on both sides, so that every core
+    # net sees the feeds alike. Feeds run from each core edge at the core's
+    # own pin layer, and the labelled one of each net goes on to the left
+    # edge.
+    set trunks {VSS 51.0 2.0 VDD 53.4 2.0 VTUNE 55.1 0.6 EN 56.1 0.6
+                CODE0 57.1 0.6 CODE1 58.1 0.6 CODE2 59.1 0.6}
     set feeds [list \
         VSS m1 15.71 16.71 1 \
         VDD m2 22.625 24.125 0 \
@@ -1306,51 +1142,59 @@ proc draw_qvco {} {
     foreach {net layer low high labelled} $feeds {
         set reach($net) [expr {max($reach($net), $core_y + $high)}]
     }
-    foreach {net x width} $trunks {
-        rect m3 [expr {$x - $width / 2.0}] -$reach($net) [expr {$x + $width / 2.0}] $reach($net)
-    }
-    foreach s {1 -1} {
-        foreach {net layer low high labelled} $feeds {
-            set x $trunk_x($net)
-            set half $trunk_half($net)
-            set y1 [expr {$s * ($core_y + $low)}]
-            set y2 [expr {$s * ($core_y + $high)}]
-            set end [expr {$labelled ? $left : $x - $half}]
-            rect $layer $end $y1 -$core_half $y2
-            if {$high - $low < 0.4} {
-                via $x [expr {($y1 + $y2) / 2.0}] 2
-            } else {
-                qvco_stack [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 \
-                    [expr {min($level($layer), 3)}] [expr {max($level($layer), 3)}]
-            }
-            if {$labelled && $s > 0} {
-                qvco_pin $net $layer $left $y1 [expr {$left + 0.5}] $y2
+    foreach d {-1 1} {
+        foreach {net x width} $trunks {
+            rect m3 [expr {$d * $x - $width / 2.0}] -$reach($net) [expr {$d * $x + $width / 2.0}] $reach($net)
+        }
+        foreach s {1 -1} {
+            foreach {net layer low high labelled} $feeds {
+                set x [expr {$d * $trunk_x($net)}]
+                set half $trunk_half($net)
+                set y1 [expr {$s * ($core_y + $low)}]
+                set y2 [expr {$s * ($core_y + $high)}]
+                set pin [expr {$labelled && $s > 0 && $d < 0}]
+                set end [expr {$pin ? -$edge : $x + $d * $half}]
+                rect $layer $end $y1 [expr {$d * $core_half}] $y2
+                if {$high - $low < 0.4} {
+                    via $x [expr {($y1 + $y2) / 2.0}] 2
+                } else {
+                    qvco_stack [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 \
+                        [expr {min($level($layer), 3)}] [expr {max($level($layer), 3)}]
+                }
+                if {$pin} {
+                    qvco_pin $net $layer -$edge $y1 [expr {0.5 - $edge}] $y2
+                }
             }
         }
     }
-
-    # VSS to the coupling ring
-    rect m1 [expr {$trunk_x(VSS) - $trunk_half(VSS)}] -0.3 -$coupling_x 0.3
-    qvco_stack [expr {$trunk_x(VSS) - $trunk_half(VSS)}] -0.3 [expr {$trunk_x(VSS) + $trunk_half(VSS)}] 0.3 1 3
 
     # TAILS
     foreach s {1 -1} name {TAILI TAILQ} {
         set y1 [expr {$s * ($core_y + 6.24)}]
         set y2 [expr {$s * ($core_y + 7.44)}]
-        rect m2 $core_half $y1 $coupling_x $y2
-        qvco_pin $name m2 [expr {$coupling_x - 0.5}] $y1 $coupling_x $y2
+        rect m2 $core_half $y1 $edge $y2
+        qvco_pin $name m2 [expr {$edge - 0.5}] $y1 $edge $y2
     }
 
-    # TANK AND BIAS PINS
+    # BODY BIAS PINS
+    foreach name {VBN VBP} x {46.0 45.0} y {1.5 -1.5} {
+        coupling_via1 -$x $y
+        rect m1 -$edge [expr {$y - 0.3}] -$x [expr {$y + 0.3}]
+        qvco_pin $name m1 -$edge [expr {$y - 0.3}] [expr {0.5 - $edge}] [expr {$y + 0.3}]
+    }
+
+    # TANK AND BODY PINS
     set bank_top [expr {$core_y + $core_height}]
-    foreach s {1 -1} names {{IP IN} {QP QN}} {
+    foreach s {1 -1} names {{IP IN} {QP QN}} bodies {{BNIP BPIP BNIN BPIN} {BNQP BPQP BNQN BPQN}} {
         foreach side {-1 1} name $names {
             qvco_pin $name m4 [expr {$side * 30.95}] [expr {$s * ($bank_top - 1.0)}] \
                 [expr {$side * 27.95}] [expr {$s * $bank_top}]
         }
+        foreach name $bodies x {-6.245 -17.0 6.245 17.0} {
+            qvco_pin $name m3 [expr {$x - 0.25}] [expr {$s * ($core_y - 1.0)}] \
+                [expr {$x + 0.25}] [expr {$s * ($core_y - 0.2)}]
+        }
     }
-    qvco_pin VBN m3 [expr {$coupling_x - 0.5}] 1.2 $coupling_x 1.8
-    qvco_pin VBP m3 [expr {$coupling_x - 0.5}] -1.8 $coupling_x -1.2
 
     select clear
     box values 0 0 0 0
