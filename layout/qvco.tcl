@@ -109,7 +109,7 @@ proc lc_pair::landing {x1 y1 x2 y2} {
 # whole gate current at 2.4 GHz, so it is twice as wide as the other one.
 # Coordinates are local to the device centre, with x mirrored when side is -1.
 
-proc lc_pair::device {cell instance cx cy side nf width pad source_y drain_y strap cross drain_to cross_to} {
+proc lc_pair::device {cell instance cx cy side nf width pad source_y drain_y strap cross drain_to cross_to dummy_to} {
     # The generator contacts the first gate at the bottom, and the straps
     # below expect it on top, so the cell is placed upside down.
     box values [snap_um $cx] [snap_um $cy] [snap_um $cx] [snap_um $cy]
@@ -139,13 +139,8 @@ proc lc_pair::device {cell instance cx cy side nf width pad source_y drain_y str
     # gate straps
     set inner [expr {$pad + 0.3}]
     set narrow [expr {$strap / 2.0}]
-    if {$cross eq "top"} {
-        set top_outer [expr {$inner + $strap}]
-        set bottom_outer [expr {$inner + $narrow}]
-    } else {
-        set top_outer [expr {$inner + $narrow}]
-        set bottom_outer [expr {$inner + $strap}]
-    }
+    set top_outer [expr {$inner + $strap}]
+    set bottom_outer [expr {$inner + $strap}]
     fill_local m1 $cx $cy $side $join $inner $top_end $top_outer
     fill_local m1 $cx $cy $side $join [expr {-$bottom_outer}] $bottom_end [expr {-$inner}]
     fill_local m1 $cx $cy $side $join [expr {-$bottom_outer}] [expr {$join + $narrow}] $top_outer
@@ -176,17 +171,14 @@ proc lc_pair::device {cell instance cx cy side nf width pad source_y drain_y str
         [expr {$side * ($drain_to - $cx)}] [expr {$drain_y + 0.4}]
 
     # gate to the far tank node
-    set cross_end [expr {$side * ($cross_to - $cx)}]
-    if {$cross eq "top"} {
-        fill_local via1 $cx $cy $side [expr {$top_end - 2.6}] [expr {$inner + 0.05}] \
-            [expr {$top_end - 0.05}] [expr {$top_outer - 0.05}]
-        fill_local m2 $cx $cy $side [expr {$top_end - 2.65}] [expr {$inner - 0.2}] \
-            $cross_end [expr {$top_outer + 0.2}]
-    } else {
-        fill_local via1 $cx $cy $side [expr {$bottom_end - 2.6}] [expr {0.05 - $bottom_outer}] \
-            [expr {$bottom_end - 0.05}] [expr {-0.05 - $inner}]
-        fill_local m2 $cx $cy $side [expr {$bottom_end - 2.65}] [expr {-0.2 - $bottom_outer}] \
-            $cross_end [expr {0.2 - $inner}]
+    # The other strap carries a dummy of the same wire that stops short of
+    # the centre line, so both tank nodes see a wire on each side of the row.
+    foreach band {1 -1} end [list $top_end $bottom_end] outer [list $top_outer $bottom_outer] {
+        set to [expr {($band > 0) == ($cross eq "top") ? $cross_to : $dummy_to}]
+        fill_local via1 $cx $cy $side [expr {$end - 2.6}] [expr {$band * ($inner + 0.05)}] \
+            [expr {$end - 0.05}] [expr {$band * ($outer - 0.05)}]
+        fill_local m2 $cx $cy $side [expr {$end - 2.65}] [expr {$band * ($inner - 0.2)}] \
+            [expr {$side * ($to - $cx)}] [expr {$band * ($outer + 0.2)}]
     }
 }
 
@@ -305,15 +297,17 @@ proc draw_lc_pair {} {
     set p_cross [expr {2 * $centre - $n_cross}]
     set mirror_nmos [expr {2 * $centre - $nmos_x}]
     set mirror_pmos [expr {2 * $centre - $pmos_x}]
-    foreach {instance x side cross drain_to cross_to} [list \
-        xmn1 $nmos_x 1 top $p_drain $n_cross xmn2 $mirror_nmos -1 bottom $n_drain $p_cross] {
+    foreach {instance x side cross drain_to cross_to dummy_to} [list \
+        xmn1 $nmos_x 1 top $p_drain $n_cross [expr {$p_cross - 0.2}] \
+        xmn2 $mirror_nmos -1 bottom $n_drain $p_cross [expr {$n_cross + 0.2}]] {
         lc_pair::device $cell(nfet) $instance $x $nmos_y $side $nmos_fingers $nmos_width $nmos_pad \
-            $nmos_source $nmos_drain $nmos_strap $cross $drain_to $cross_to
+            $nmos_source $nmos_drain $nmos_strap $cross $drain_to $cross_to $dummy_to
     }
-    foreach {instance x side cross drain_to cross_to} [list \
-        xmp1 $pmos_x 1 top $p_drain $n_cross xmp2 $mirror_pmos -1 bottom $n_drain $p_cross] {
+    foreach {instance x side cross drain_to cross_to dummy_to} [list \
+        xmp1 $pmos_x 1 top $p_drain $n_cross [expr {$p_cross - 0.2}] \
+        xmp2 $mirror_pmos -1 bottom $n_drain $p_cross [expr {$n_cross + 0.2}]] {
         lc_pair::device $cell(pfet) $instance $x $pmos_y $side $pmos_fingers $pmos_width $pmos_pad \
-            $pmos_source $pmos_drain $pmos_strap $cross $drain_to $cross_to
+            $pmos_source $pmos_drain $pmos_strap $cross $drain_to $cross_to $dummy_to
     }
 
     # SUPPLY AND TAIL BUSES
