@@ -625,10 +625,13 @@ proc draw_cap_bank {} {
     foreach {bit row} $rows {
         foreach side {-1 1} {
             set x [expr {$side * [dict get $resistor_x $bit]}]
+            # Each line runs on to the far strap's height, so that the A and B
+            # lines of a bit are mirror images.
             set end [expr {$row - $side * $strap}]
             set contact [expr {$resistor_row - 16.0}]
+            set reach [expr {$row + ($row > $contact ? $strap : -$strap)}]
             via $x $contact 1
-            rect m2 [expr {$x - 0.15}] [expr {min($contact, $end)}] [expr {$x + 0.15}] [expr {max($contact, $end)}]
+            rect m2 [expr {$x - 0.15}] [expr {min($contact, $reach)}] [expr {$x + 0.15}] [expr {max($contact, $reach)}]
             via $x $end 2
             set line [dict get $codeb_y $bit]
             rect m1 [expr {$x - 0.13}] [expr {$resistor_row + 15.0}] [expr {$x + 0.13}] [expr {$line + 0.16}]
