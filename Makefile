@@ -7,7 +7,7 @@ CELLS := qvco bias detector comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/intaq.toml
 
-.PHONY: all netlists logic sequencer stimuli layout layout-plot datasheet-plots model-params setup test wake signoff flow crossings clean
+.PHONY: all netlists logic sequencer stimuli layout layout-plot rotation-table datasheet-plots model-params setup test wake signoff flow crossings clean
 
 all: netlists logic stimuli layout
 
@@ -42,6 +42,13 @@ layout-plot: build/layout/qvco.mag scripts/layout_png.py
 	test -s build/layout/qvco.gds
 	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/qvco.gds --cell qvco \
 	  --layers $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -o doc/qvco_layout.png
+
+# The extracted core's capacitance table under the quadrature rotation: the
+# largest differences between each term and its rotated partners, and the
+# largest terms between the I and Q cores.
+rotation-table: netlists layout
+	signoff extract signoff/qvco.toml qvco
+	$(PYTHON) scripts/rotation_table.py build/extracted/qvco.spice
 
 # DATASHEET PLOTS
 # The curves of the datasheet, drawn from the last sign-off run into doc/.

@@ -105,8 +105,9 @@ proc lc_pair::landing {x1 y1 x2 y2} {
 # floating. Gate contacts alternate between top and bottom, so the two gate
 # straps are joined by a metal1 line on the outer side. The straps sit 0.3 um
 # out from the contacts on short stubs to keep them clear of the drain stripe
-# ends. The strap that feeds the gate from the cross-coupling wire carries the
-# whole gate current at 2.4 GHz, so it is twice as wide as the other one.
+# ends. One strap feeds the gate from the cross-coupling wire and carries the
+# whole gate current at 2.4 GHz, and the other carries a dummy of that wire, so
+# both are wide.
 # Coordinates are local to the device centre, with x mirrored when side is -1.
 
 proc lc_pair::device {cell instance cx cy side nf width pad source_y drain_y strap cross drain_to cross_to dummy_to} {
@@ -138,12 +139,10 @@ proc lc_pair::device {cell instance cx cy side nf width pad source_y drain_y str
 
     # gate straps
     set inner [expr {$pad + 0.3}]
-    set narrow [expr {$strap / 2.0}]
-    set top_outer [expr {$inner + $strap}]
-    set bottom_outer [expr {$inner + $strap}]
-    fill_local m1 $cx $cy $side $join $inner $top_end $top_outer
-    fill_local m1 $cx $cy $side $join [expr {-$bottom_outer}] $bottom_end [expr {-$inner}]
-    fill_local m1 $cx $cy $side $join [expr {-$bottom_outer}] [expr {$join + $narrow}] $top_outer
+    set outer [expr {$inner + $strap}]
+    fill_local m1 $cx $cy $side $join $inner $top_end $outer
+    fill_local m1 $cx $cy $side $join -$outer $bottom_end -$inner
+    fill_local m1 $cx $cy $side $join -$outer [expr {$join + $strap / 2.0}] $outer
     for {set j 0} {$j < $nf} {incr j} {
         set x [expr {$gate0 + 0.48 * $j}]
         if {$j % 2 == 0} {
@@ -173,7 +172,7 @@ proc lc_pair::device {cell instance cx cy side nf width pad source_y drain_y str
     # gate to the far tank node
     # The other strap carries a dummy of the same wire that stops short of
     # the centre line, so both tank nodes see a wire on each side of the row.
-    foreach band {1 -1} end [list $top_end $bottom_end] outer [list $top_outer $bottom_outer] {
+    foreach band {1 -1} end [list $top_end $bottom_end] {
         set to [expr {($band > 0) == ($cross eq "top") ? $cross_to : $dummy_to}]
         fill_local via1 $cx $cy $side [expr {$end - 2.6}] [expr {$band * ($inner + 0.05)}] \
             [expr {$end - 0.05}] [expr {$band * ($outer - 0.05)}]
