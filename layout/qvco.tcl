@@ -786,7 +786,7 @@ proc draw_coupling {} {
     set outer_wall 37.0
     set wall_reach 34.5
     set tracks {51.0 52.0 53.0 54.0}
-    set guards {50.0 55.0}           ;# VSS tracks that give the outer tracks inner neighbours
+    set guards {50.0 55.0}        ;# VSS tracks beside the outer tracks
     set track_end 36.3
     array set rs_x {N 8.5 P 23.0}
     array set pin_x {N 6.245 P 17.0}      ;# body pins of the pair
