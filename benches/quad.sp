@@ -25,6 +25,22 @@ set currents = ( $currents @m.xcore.xbias.xmpbn.msky130_fd_pr__pfet_01v8[id] @r.
 set currents = ( $currents @m.xcore.xbias.xmsbp.msky130_fd_pr__nfet_01v8[id] @r.xcore.xbias.xrvbp.rbody[i] )
 save $nodes $currents
 
+* DEVICE NODES
+* Every net on a MOS terminal of qvco and bias, saved at code 0 alone. The
+* device voltage script reads the terminals from the simulated netlist and
+* fails on any net missing here.
+set devices = ( v(vdd) v(ip) v(in) v(qp) v(qn) v(vtune) v(code0) v(code1) v(code2) v(bias_en) v(ibias) )
+set devices = ( $devices v(xcore.taili) v(xcore.tailq) v(xcore.vbn) v(xcore.vbp) v(xcore.nb) v(xcore.vmid) )
+set devices = ( $devices v(xcore.bnip) v(xcore.bnin) v(xcore.bpip) v(xcore.bpin) )
+set devices = ( $devices v(xcore.bnqp) v(xcore.bnqn) v(xcore.bpqp) v(xcore.bpqn) )
+set devices = ( $devices v(xcore.xbias.enb) v(xcore.xbias.nx) v(xcore.xbias.tg) v(xcore.xbias.pg) v(xcore.xbias.midf) )
+set devices = ( $devices v(xcore.xqvco.xbanki_a0) v(xcore.xqvco.xbanki_b0) v(xcore.xqvco.xbanki_codeb0) )
+set devices = ( $devices v(xcore.xqvco.xbanki_a1) v(xcore.xqvco.xbanki_b1) v(xcore.xqvco.xbanki_codeb1) )
+set devices = ( $devices v(xcore.xqvco.xbanki_a2) v(xcore.xqvco.xbanki_b2) v(xcore.xqvco.xbanki_codeb2) )
+set devices = ( $devices v(xcore.xqvco.xbankq_a0) v(xcore.xqvco.xbankq_b0) v(xcore.xqvco.xbankq_codeb0) )
+set devices = ( $devices v(xcore.xqvco.xbankq_a1) v(xcore.xqvco.xbankq_b1) v(xcore.xqvco.xbankq_codeb1) )
+set devices = ( $devices v(xcore.xqvco.xbankq_a2) v(xcore.xqvco.xbankq_b2) v(xcore.xqvco.xbankq_codeb2) )
+
 * CODES
 * Each code runs twice. The wanted-sense run settles for 15 ns and gives the
 * quadrature figures. The sense run starts near full swing about 30 degrees off
@@ -43,6 +59,9 @@ foreach code 0 1 2 3 4 5 6 7
   alter vc2 dc = $&level2
   alter @ikick_i[pulse] = [ 0 3m 1.0n 10p 10p 30p 1 ]
   alter @ikick_q[pulse] = [ 0 3m 1.1n 10p 10p 30p 1 ]
+  if $code = 0
+    save $devices
+  end
   tran 5p 30n 15n 10p
   let idiff = v(ip) - v(in)
   let rise_a = 0
@@ -55,6 +74,11 @@ foreach code 0 1 2 3 4 5 6 7
   end
   set sense_q_at = "$&q_at"
   wrdata quad_c{$code}.txt $nodes $currents
+  if $code = 0
+    wrdata quad_devices.txt $devices
+    delete all
+    save $nodes $currents
+  end
   destroy all
   alter @ikick_i[pulse] = [ 0 20m 1.0n 10p 10p 30p 1 ]
   alter @ikick_q[pulse] = [ 0 20m $sense_q_at 10p 10p 30p 1 ]

@@ -16,6 +16,10 @@ xsur vdd vddb 0 ibias_source vtune vtune_src ip in qp qn ref enable rst_n code0 
 * Wake-ups: normal with ENABLE rising while REF is high (1 ns after a rising
 * edge), again after 1 us of power-down with ENABLE rising while REF is low
 * (1 ns after a falling edge), with IBIAS opened, with the tanks damped.
+* The second wake-up and the one with IBIAS open run at code 0, the others at
+* code 7, so that every bank switch wakes once off and once on. The code falls
+* early in the first power-down, so that the off switch nodes have reached
+* VDD by the second wake-up, and rises again while IBIAS is open.
 * A high time of 15.425 ns stalls ngspice at the second rising edge, so
 * 15.4 ns is used.
 vref ref_b 0 pulse({vdd} 0 10n 0.2n 0.2n 15.4n 31.25n)
@@ -24,9 +28,9 @@ venable enable_b 0 pwl(0 {vdd} 42.25n {vdd} 42.45n 0 450n 0 450.2n {vdd}
 + 1854.75n {vdd} 1854.95n 0 4075n 0 4075.2n {vdd}
 + 4104.75n {vdd} 4104.95n 0)
 vrst rst_n_b 0 0
-vc0 code0_b 0 0
-vc1 code1_b 0 0
-vc2 code2_b 0 0
+vc0 code0_b 0 pwl(0 0 460n 0 460.2n {vdd} 3000n {vdd} 3000.2n 0)
+vc1 code1_b 0 pwl(0 0 460n 0 460.2n {vdd} 3000n {vdd} 3000.2n 0)
+vc2 code2_b 0 pwl(0 0 460n 0 460.2n {vdd} 3000n {vdd} 3000.2n 0)
 
 * BENCH SWITCHES
 * IBIAS is opened for the third wake-up and the tanks are damped by 30 Ohm for
@@ -71,7 +75,21 @@ set nodes = ( $nodes v(xcore.bnqp) v(xcore.bnqn) v(xcore.bpqp) v(xcore.bpqn) )
 set currents = ( @m.xcore.xbias.xmtli.msky130_fd_pr__nfet_01v8[id] @m.xcore.xbias.xmtlq.msky130_fd_pr__nfet_01v8[id] )
 set currents = ( $currents @m.xcore.xbias.xmpbn.msky130_fd_pr__pfet_01v8[id] @r.xcore.xbias.xrvbn.rbody[i] )
 set currents = ( $currents @m.xcore.xbias.xmsbp.msky130_fd_pr__nfet_01v8[id] @r.xcore.xbias.xrvbp.rbody[i] )
-save $nodes $currents v(enable) v(ready) v(timeout) i(vdd) v(bias_en) v(det_en) v(det)
+
+* DEVICE NODES
+* The other nets on a MOS terminal of qvco and bias, for the device voltages
+* over every piece. The device voltage script reads the terminals from the
+* simulated netlist and fails on any net missing here.
+set devices = ( v(vtune) v(code0) v(code1) v(code2) v(ibias) v(xcore.vbn) v(xcore.vbp) v(xcore.nb) v(xcore.vmid) )
+set devices = ( $devices v(xcore.xbias.enb) v(xcore.xbias.nx) v(xcore.xbias.tg) v(xcore.xbias.pg) v(xcore.xbias.midf) )
+set devices = ( $devices v(xcore.xqvco.xbanki_a0) v(xcore.xqvco.xbanki_b0) v(xcore.xqvco.xbanki_codeb0) )
+set devices = ( $devices v(xcore.xqvco.xbanki_a1) v(xcore.xqvco.xbanki_b1) v(xcore.xqvco.xbanki_codeb1) )
+set devices = ( $devices v(xcore.xqvco.xbanki_a2) v(xcore.xqvco.xbanki_b2) v(xcore.xqvco.xbanki_codeb2) )
+set devices = ( $devices v(xcore.xqvco.xbankq_a0) v(xcore.xqvco.xbankq_b0) v(xcore.xqvco.xbankq_codeb0) )
+set devices = ( $devices v(xcore.xqvco.xbankq_a1) v(xcore.xqvco.xbankq_b1) v(xcore.xqvco.xbankq_codeb1) )
+set devices = ( $devices v(xcore.xqvco.xbankq_a2) v(xcore.xqvco.xbankq_b2) v(xcore.xqvco.xbankq_codeb2) )
+
+save $nodes $currents $devices v(enable) v(ready) v(timeout) i(vdd) v(bias_en) v(det_en) v(det)
 tran 1n 6330n
 let half = @vdd[dc] / 2
 
@@ -87,6 +105,6 @@ if ready_at > 0 and ready_at < 430n
   echo "idd_run_ma = $&idd_run_ma"
 end
 
-wrdata wake.txt $nodes $currents v(enable) v(ready) v(timeout) v(bias_en) v(det_en) v(det) i(vdd)
+wrdata wake.txt $nodes $currents v(enable) v(ready) v(timeout) v(bias_en) v(det_en) v(det) i(vdd) $devices
 .endc
 .end
