@@ -28,7 +28,9 @@ save $nodes $currents
 * DEVICE NODES
 * Every net on a MOS terminal of qvco and bias, saved at code 0 alone. The
 * device voltage script reads the terminals from the simulated netlist and
-* fails on any net missing here.
+* fails on any net missing here. The bank's nets are named xbanki_a0 in the
+* extracted core and xbanki.a0 in the schematic, so both are saved, ngspice
+* drops the one that does not exist, and the raw file holds what was saved.
 set devices = ( v(vdd) v(ip) v(in) v(qp) v(qn) v(vtune) v(code0) v(code1) v(code2) v(bias_en) v(ibias) )
 set devices = ( $devices v(xcore.taili) v(xcore.tailq) v(xcore.vbn) v(xcore.vbp) v(xcore.nb) v(xcore.vmid) )
 set devices = ( $devices v(xcore.bnip) v(xcore.bnin) v(xcore.bpip) v(xcore.bpin) )
@@ -40,6 +42,13 @@ set devices = ( $devices v(xcore.xqvco.xbanki_a2) v(xcore.xqvco.xbanki_b2) v(xco
 set devices = ( $devices v(xcore.xqvco.xbankq_a0) v(xcore.xqvco.xbankq_b0) v(xcore.xqvco.xbankq_codeb0) )
 set devices = ( $devices v(xcore.xqvco.xbankq_a1) v(xcore.xqvco.xbankq_b1) v(xcore.xqvco.xbankq_codeb1) )
 set devices = ( $devices v(xcore.xqvco.xbankq_a2) v(xcore.xqvco.xbankq_b2) v(xcore.xqvco.xbankq_codeb2) )
+set devices = ( $devices v(xcore.xqvco.xbanki.a0) v(xcore.xqvco.xbanki.b0) v(xcore.xqvco.xbanki.codeb0) )
+set devices = ( $devices v(xcore.xqvco.xbanki.a1) v(xcore.xqvco.xbanki.b1) v(xcore.xqvco.xbanki.codeb1) )
+set devices = ( $devices v(xcore.xqvco.xbanki.a2) v(xcore.xqvco.xbanki.b2) v(xcore.xqvco.xbanki.codeb2) )
+set devices = ( $devices v(xcore.xqvco.xbankq.a0) v(xcore.xqvco.xbankq.b0) v(xcore.xqvco.xbankq.codeb0) )
+set devices = ( $devices v(xcore.xqvco.xbankq.a1) v(xcore.xqvco.xbankq.b1) v(xcore.xqvco.xbankq.codeb1) )
+set devices = ( $devices v(xcore.xqvco.xbankq.a2) v(xcore.xqvco.xbankq.b2) v(xcore.xqvco.xbankq.codeb2) )
+set filetype = binary
 
 * CODES
 * Each code runs twice. The wanted-sense run settles for 15 ns and gives the
@@ -75,7 +84,7 @@ foreach code 0 1 2 3 4 5 6 7
   set sense_q_at = "$&q_at"
   wrdata quad_c{$code}.txt $nodes $currents
   if $code = 0
-    wrdata quad_devices.txt $devices
+    write quad_devices.raw
     delete all
     save $nodes $currents
   end

@@ -79,7 +79,10 @@ set currents = ( $currents @m.xcore.xbias.xmsbp.msky130_fd_pr__nfet_01v8[id] @r.
 * DEVICE NODES
 * The other nets on a MOS terminal of qvco and bias, for the device voltages
 * over every piece. The device voltage script reads the terminals from the
-* simulated netlist and fails on any net missing here.
+* simulated netlist and fails on any net missing here. The bank's nets are
+* named xbanki_a0 in the extracted core and xbanki.a0 in the schematic, so
+* both are saved, ngspice drops the one that does not exist, and the raw file
+* holds what was saved.
 set devices = ( v(vtune) v(code0) v(code1) v(code2) v(ibias) v(xcore.vbn) v(xcore.vbp) v(xcore.nb) v(xcore.vmid) )
 set devices = ( $devices v(xcore.xbias.enb) v(xcore.xbias.nx) v(xcore.xbias.tg) v(xcore.xbias.pg) v(xcore.xbias.midf) )
 set devices = ( $devices v(xcore.xqvco.xbanki_a0) v(xcore.xqvco.xbanki_b0) v(xcore.xqvco.xbanki_codeb0) )
@@ -88,6 +91,13 @@ set devices = ( $devices v(xcore.xqvco.xbanki_a2) v(xcore.xqvco.xbanki_b2) v(xco
 set devices = ( $devices v(xcore.xqvco.xbankq_a0) v(xcore.xqvco.xbankq_b0) v(xcore.xqvco.xbankq_codeb0) )
 set devices = ( $devices v(xcore.xqvco.xbankq_a1) v(xcore.xqvco.xbankq_b1) v(xcore.xqvco.xbankq_codeb1) )
 set devices = ( $devices v(xcore.xqvco.xbankq_a2) v(xcore.xqvco.xbankq_b2) v(xcore.xqvco.xbankq_codeb2) )
+set devices = ( $devices v(xcore.xqvco.xbanki.a0) v(xcore.xqvco.xbanki.b0) v(xcore.xqvco.xbanki.codeb0) )
+set devices = ( $devices v(xcore.xqvco.xbanki.a1) v(xcore.xqvco.xbanki.b1) v(xcore.xqvco.xbanki.codeb1) )
+set devices = ( $devices v(xcore.xqvco.xbanki.a2) v(xcore.xqvco.xbanki.b2) v(xcore.xqvco.xbanki.codeb2) )
+set devices = ( $devices v(xcore.xqvco.xbankq.a0) v(xcore.xqvco.xbankq.b0) v(xcore.xqvco.xbankq.codeb0) )
+set devices = ( $devices v(xcore.xqvco.xbankq.a1) v(xcore.xqvco.xbankq.b1) v(xcore.xqvco.xbankq.codeb1) )
+set devices = ( $devices v(xcore.xqvco.xbankq.a2) v(xcore.xqvco.xbankq.b2) v(xcore.xqvco.xbankq.codeb2) )
+set filetype = binary
 
 save $nodes $currents $devices v(enable) v(ready) v(timeout) i(vdd) v(bias_en) v(det_en) v(det)
 tran 1n 6330n
@@ -105,6 +115,7 @@ if ready_at > 0 and ready_at < 430n
   echo "idd_run_ma = $&idd_run_ma"
 end
 
-wrdata wake.txt $nodes $currents v(enable) v(ready) v(timeout) v(bias_en) v(det_en) v(det) i(vdd) $devices
+wrdata wake.txt $nodes $currents v(enable) v(ready) v(timeout) v(bias_en) v(det_en) v(det) i(vdd)
+write wake_devices.raw
 .endc
 .end

@@ -171,23 +171,85 @@ def cell_devices(netlists, paths):
 
 # VOLTAGES
 
-def read_nodes(path, nodes):
-    """Time and the voltage of each node from a wrdata file with a header row.
+def read_raw(path):
+    """Vector names and values of an ngspice raw file of one real plot, binary or ASCII."""
+    try:
+        with open(path, "rb") as handle:
+            content = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}")
+    header = {}
+    names = []
+    position = 0
+    while True:
+        end = content.find(b"\n", position)
+        if end < 0:
+            raise MeasureError(f"{path}: raw header without Binary: or Values:")
+        line = content[position:end].decode("ascii", "replace")
+        position = end + 1
+        if line.strip() in ("Binary:", "Values:"):
+            break
+        if line.startswith("\t"):
+            fields = line.split()
+            if len(fields) < 3 or fields[0] != str(len(names)):
+                raise MeasureError(f"{path}: unreadable variable line {line.strip()}")
+            names.append(fields[1].lower())
+        elif ":" in line:
+            key, _, value = line.partition(":")
+            header[key.strip().lower()] = value.strip()
+    try:
+        count = int(header["no. variables"])
+        points = int(header["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: raw header without its variable and point counts")
+    if header.get("flags", "").lower() != "real" or count != len(names) or points < 2:
+        raise MeasureError(f"{path}: not a real plot of {count} variables")
+    if line.strip() == "Binary:":
+        body = content[position:]
+        if len(body) != 8 * count * points:
+            raise MeasureError(f"{path}: {len(body)} bytes of values, {8 * count * points} expected")
+        data = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    else:
+        fields = content[position:].split()
+        if len(fields) != (count + 1) * points:
+            raise MeasureError(f"{path}: {len(fields)} fields of values, {(count + 1) * points} expected")
+        try:
+            data = np.array(fields, dtype=float).reshape(points, count + 1)[:, 1:]
+        except ValueError:
+            raise MeasureError(f"{path}: not a number among the values")
+    return names, data
 
-    The wake-up files hold about a million rows, so numpy reads them whole.
-    """
+
+def read_wrdata(path):
+    """Column names and values of a wrdata file with a header row."""
     try:
         with open(path) as handle:
-            header = handle.readline().lower().split()
+            names = handle.readline().lower().split()
             data = np.loadtxt(handle, ndmin=2)
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}")
     except ValueError as error:
         raise MeasureError(f"{path}: {error}")
-    if len(header) < 2 or data.shape[0] < 2:
+    if len(names) < 2 or data.shape[0] < 2:
         raise MeasureError(f"{path}: no data")
-    if data.shape[1] != len(header):
-        raise MeasureError(f"{path}: {data.shape[1]} columns, header has {len(header)}")
+    if data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {data.shape[1]} columns, header has {len(names)}")
+    return names, data
+
+
+def read_nodes(path, nodes):
+    """Time and the voltage of each node from a raw file or a wrdata file.
+
+    The wake-up runs hold tens of thousands of points, so numpy reads them whole.
+    """
+    try:
+        with open(path, "rb") as handle:
+            raw = handle.read(6) == b"Title:"
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}")
+    names, data = read_raw(path) if raw else read_wrdata(path)
+    if names[0] != "time":
+        raise MeasureError(f"{path}: the first column is {names[0]}, not time")
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")
@@ -195,8 +257,8 @@ def read_nodes(path, nodes):
     for node in nodes:
         if node == "0":
             volts[node] = np.zeros(len(time))
-        elif f"v({node})" in header:
-            volts[node] = data[:, header.index(f"v({node})")].copy()
+        elif f"v({node})" in names:
+            volts[node] = data[:, names.index(f"v({node})")].copy()
         else:
             raise MeasureError(f"{path}: node {node} was not saved")
     return time, volts
@@ -251,7 +313,7 @@ def device_figures(devices, paths):
 def describe(name, worst):
     device, pair, instant, path = worst.where
     nets = ", ".join(f"{terminal} {device['nodes'][terminal]}" for terminal in TERMINALS)
-    return (f"{name} {worst.value:.4f} V, {pair} of {device['name']} ({device['model']}; {nets})"
+    return (f"{name} {worst.value + 0.0:.4f} V, {pair} of {device['name']} ({device['model']}; {nets})"
             f" at {instant * 1e9:.3f} ns in {path}")
 
 

@@ -195,3 +195,46 @@ def test_cells_beside_get_their_own_figures(tmp_path, capsys):
     assert device_voltages.main(["device_voltages.py", run, "--netlist", str(DECK),
                                  str(CASES / "devices_cell.spice"), "--cell", "xcore.xcell",
                                  "--beside", "xcore.xcell"]) == 1
+
+
+# RAW FILES
+
+def write_raw(path, wrdata, binary=True, cut=0):
+    """The same run as an ngspice raw file, as the testbenches write it."""
+    lines = pathlib.Path(wrdata).read_text().splitlines()
+    names = lines[0].split()
+    data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    header = ["Title: case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(data)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    with open(path, "wb") as handle:
+        if binary:
+            handle.write(("\n".join(header) + "\nBinary:\n").encode())
+            body = data.astype("<f8").tobytes()
+            handle.write(body[:len(body) - cut])
+        else:
+            handle.write(("\n".join(header) + "\nValues:\n").encode())
+            for index, row in enumerate(data):
+                handle.write((f" {index}\t" + "\n\t".join(f"{value:.15e}" for value in row) + "\n\n").encode())
+    return str(path)
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_raw_file_gives_the_known_answer(tmp_path, binary):
+    raw = write_raw(tmp_path / "run.raw", write_run(tmp_path / "run.txt"), binary=binary)
+    worst, _ = figures("devices_cell.spice", [raw])
+    assert worst["device_v_max"].value == pytest.approx(1.3, abs=1e-6)
+    assert where(worst["device_v_max"])[:2] == ("xcore.xcell.x0", "gate-drain")
+    assert worst["nmos_forward_v"].value == pytest.approx(0.3, abs=1e-6)
+
+
+def test_cut_raw_file_fails(tmp_path):
+    raw = write_raw(tmp_path / "run.raw", write_run(tmp_path / "run.txt"), cut=8)
+    with pytest.raises(MeasureError, match="bytes"):
+        figures("devices_cell.spice", [raw])
+
+
+def test_raw_file_without_a_node_fails(tmp_path):
+    raw = write_raw(tmp_path / "run.raw", write_run(tmp_path / "run.txt", drop="v(bn)"))
+    with pytest.raises(MeasureError, match="node bn"):
+        figures("devices_cell.spice", [raw])
