@@ -35,7 +35,7 @@ set devices = ( v(vdd) v(ip) v(in) v(qp) v(qn) v(vtune) v(code0) v(code1) v(code
 set devices = ( $devices v(xcore.taili) v(xcore.tailq) v(xcore.vbn) v(xcore.vbp) v(xcore.nb) v(xcore.vmid) )
 set devices = ( $devices v(xcore.bnip) v(xcore.bnin) v(xcore.bpip) v(xcore.bpin) )
 set devices = ( $devices v(xcore.bnqp) v(xcore.bnqn) v(xcore.bpqp) v(xcore.bpqn) )
-set devices = ( $devices v(xcore.xbias.enb) v(xcore.xbias.nx) v(xcore.xbias.tg) v(xcore.xbias.pg) v(xcore.xbias.midf) )
+set devices = ( $devices v(xcore.xbias.enb) v(xcore.xbias.nx) v(xcore.xbias.tg) v(xcore.xbias.midf) v(xcore.xbias.vbpf) v(xcore.xbias.vbnf) )
 set devices = ( $devices v(xcore.xqvco.xbanki_a0) v(xcore.xqvco.xbanki_b0) v(xcore.xqvco.xbanki_codeb0) )
 set devices = ( $devices v(xcore.xqvco.xbanki_a1) v(xcore.xqvco.xbanki_b1) v(xcore.xqvco.xbanki_codeb1) )
 set devices = ( $devices v(xcore.xqvco.xbanki_a2) v(xcore.xqvco.xbanki_b2) v(xcore.xqvco.xbanki_codeb2) )

@@ -84,7 +84,7 @@ set currents = ( $currents @m.xcore.xbias.xmsbp.msky130_fd_pr__nfet_01v8[id] @r.
 * both are saved, ngspice drops the one that does not exist, and the raw file
 * holds what was saved.
 set devices = ( v(vtune) v(code0) v(code1) v(code2) v(ibias) v(xcore.vbn) v(xcore.vbp) v(xcore.nb) v(xcore.vmid) )
-set devices = ( $devices v(xcore.xbias.enb) v(xcore.xbias.nx) v(xcore.xbias.tg) v(xcore.xbias.pg) v(xcore.xbias.midf) )
+set devices = ( $devices v(xcore.xbias.enb) v(xcore.xbias.nx) v(xcore.xbias.tg) v(xcore.xbias.midf) v(xcore.xbias.vbpf) v(xcore.xbias.vbnf) )
 set devices = ( $devices v(xcore.xqvco.xbanki_a0) v(xcore.xqvco.xbanki_b0) v(xcore.xqvco.xbanki_codeb0) )
 set devices = ( $devices v(xcore.xqvco.xbanki_a1) v(xcore.xqvco.xbanki_b1) v(xcore.xqvco.xbanki_codeb1) )
 set devices = ( $devices v(xcore.xqvco.xbanki_a2) v(xcore.xqvco.xbanki_b2) v(xcore.xqvco.xbanki_codeb2) )
