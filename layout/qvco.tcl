@@ -459,8 +459,9 @@ proc draw_cap_bank {} {
         set size [dict get $sizes $bit]
         set mim($bit) [bank_device sky130_fd_pr__cap_mim_m3_1 [list w $size l $size]]
         # Source and drain vias stop at 90% of the finger to leave room for the gate straps.
+        # One more finger at the outer end is the pull-down.
         set chain($bit) [bank_device sky130_fd_pr__nfet_01v8 \
-            [list w 15 l 0.15 nf [dict get $chain_fingers $bit] guard 0 viasrc 90 viadrn 90]]
+            [list w 15 l 0.15 nf [expr {[dict get $chain_fingers $bit] + 1}] guard 0 viasrc 90 viadrn 90]]
     }
     set fixed [bank_device sky130_fd_pr__cap_mim_m3_1 [list w $fixed_side l $fixed_side]]
     set varactor [bank_device sky130_fd_pr__pfet_01v8 {w 9 l 0.5 nf 10 guard 0 topc 1 botc 0}]
@@ -551,16 +552,19 @@ proc draw_cap_bank {} {
         # The switch is split into two mirrored chains with their nets swapped, so that A and B
         # get the same diffusion area. The generator contacts the first gate at the bottom, and
         # the gate lines expect it on top, so both chains are placed upside down.
-        set fingers [dict get $chain_fingers $bit]
+        # The outermost finger of each chain is the pull-down of its A or B stripe to the VSS
+        # stripe beside the ring. It shares that stripe and the gate straps with the switch, so
+        # it adds no diffusion to A or B and no gate wiring.
+        set fingers [expr {[dict get $chain_fingers $bit] + 1}]
         set chain_half [expr {$fingers * 0.24 + 0.145}]
         set centre [expr {$chain_half + 0.3}]
         bank_place $chain($bit) xms${bit}a -$centre $row v
         bank_place $chain($bit) xms${bit}b $centre $row 180
         set a_stripes {}
         set b_stripes {}
-        for {set j 0} {$j <= $fingers} {incr j} {
+        for {set j 1} {$j <= $fingers} {incr j} {
             set x [expr {-$centre - $fingers * 0.24 + $j * 0.48}]
-            if {$j % 2 == 0} {
+            if {$j % 2 == 1} {
                 lappend a_stripes $x
                 lappend b_stripes [expr {-$x}]
             } else {
@@ -572,6 +576,12 @@ proc draw_cap_bank {} {
         foreach x $b_stripes { via $x $b_y 1 }
         rect m2 -4.5 [expr {$a_y - 0.2}] [expr {max(0, [tcl::mathfunc::max {*}$a_stripes]) + 0.16}] [expr {$a_y + 0.2}]
         rect m2 [expr {min(0, [tcl::mathfunc::min {*}$b_stripes]) - 0.16}] [expr {$b_y - 0.2}] 4.5 [expr {$b_y + 0.2}]
+
+        # pull-down sources to the ring
+        foreach side {-1 1} {
+            set x [expr {$side * ($centre + $fingers * 0.24)}]
+            rect m1 [expr {$x - $side * 0.115}] [expr {$row - 0.3}] [expr {$side * ($ring_x - 0.41)}] [expr {$row + 0.3}]
+        }
 
         set top_pads {}
         set bottom_pads {}
@@ -585,7 +595,6 @@ proc draw_cap_bank {} {
         }
         set taps [dict get $code_x $bit]
         foreach pads [list $top_pads $bottom_pads] side {1 -1} {
-            if {![llength $pads]} continue
             set left [expr {min([tcl::mathfunc::min {*}$pads] - 0.145, [tcl::mathfunc::min {*}$taps] - 0.2)}]
             set right [expr {-$left}]
             set y1 [expr {$row + $side * 7.63}]
@@ -593,14 +602,6 @@ proc draw_cap_bank {} {
             rect m1 $left [expr {min($y1, $y2)}] $right [expr {max($y1, $y2)}]
             foreach x $taps {
                 bank_stack $x [expr {$row + $side * 7.795}] 1 3
-            }
-        }
-
-        # A single finger keeps the generator's gate contacts at both ends, and its bottom
-        # contact gets a pad of the metal1 minimum area.
-        if {$fingers == 1} {
-            foreach x $top_pads {
-                rect m1 [expr {$x - 0.145}] [expr {$row - 7.96}] [expr {$x + 0.145}] [expr {$row - 7.63}]
             }
         }
 
@@ -686,7 +687,7 @@ proc draw_cap_bank {} {
         rect m2 -$half_width [expr {$y - 0.185}] $half_width [expr {$y + 0.185}]
         foreach x $taps {
             set row [dict get $rows $bit]
-            set start [expr {$bit == 0 ? $row + 7.795 : $row - 7.795}]
+            set start [expr {$row - 7.795}]
             rect m3 [expr {$x - 0.15}] $start [expr {$x + 0.15}] $y
             via $x $y 2
         }

@@ -18,7 +18,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C0P W=8.41 L=8.41 MF=1 model=c
 C {lab_pin.sym} 0 70 0 0 {name=l9 lab=P}
 C {lab_pin.sym} 0 130 0 0 {name=l10 lab=A0}
 T {1 x 134 fF each side. Tank on the top plates of both MIMs, so the switch nodes carry the bottom-plate parasitic} -40 145 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MS0 W=30 L=0.15 nf=2 mult=1 ad=4.35 as=8.7 pd=30.58 ps=61.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MS0 W=30 L=0.15 nf=2 mult=1 ad=7.125 as=7.125 pd=45.95 ps=45.95 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l11 lab=A0}
 C {lab_pin.sym} 280 100 0 0 {name=l12 lab=CODE0}
 C {lab_pin.sym} 320 130 0 0 {name=l13 lab=B0}
@@ -47,12 +47,23 @@ C {lab_pin.sym} 20 320 0 0 {name=l27 lab=CODEB0}
 C {lab_pin.sym} -20 350 0 0 {name=l28 lab=CODE0}
 C {lab_pin.sym} 20 380 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 20 350 0 0 {name=l30 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 350 0 0 {name=MPA0 W=15 L=0.15 nf=1 mult=1 ad=2.475 as=4.65 pd=15.33 ps=30.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 320 0 0 {name=lpa0d lab=A0}
+C {lab_pin.sym} 280 350 0 0 {name=lpa0g lab=CODE0}
+C {lab_pin.sym} 320 380 0 0 {name=lpa0s lab=VSS}
+C {lab_pin.sym} 320 350 0 0 {name=lpa0b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 350 0 0 {name=MPB0 W=15 L=0.15 nf=1 mult=1 ad=2.475 as=4.65 pd=15.33 ps=30.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 320 0 0 {name=lpb0d lab=B0}
+C {lab_pin.sym} 580 350 0 0 {name=lpb0g lab=CODE0}
+C {lab_pin.sym} 620 380 0 0 {name=lpb0s lab=VSS}
+C {lab_pin.sym} 620 350 0 0 {name=lpb0b lab=VSS}
+T {pull-downs hold an on bit's nodes at VSS through the wake-up step of the tank common mode. Each is the outer finger of one switch chain, sharing its A or B stripe, so 15 um, and leaks about 30 pA/um off at ff, 70 C} 260 395 0 0 0 0.15 0.15 {}
 T {BIT 1} 0 620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=C1P W=11.98 L=11.98 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 670 0 0 {name=l31 lab=P}
 C {lab_pin.sym} 0 730 0 0 {name=l32 lab=A1}
 T {2 x 134 fF each side} -40 745 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MS1 W=60 L=0.15 nf=4 mult=1 ad=8.7 as=13.05 pd=61.16 ps=91.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MS1 W=60 L=0.15 nf=4 mult=1 ad=12.075 as=12.075 pd=76.61 ps=76.61 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 670 0 0 {name=l33 lab=A1}
 C {lab_pin.sym} 280 700 0 0 {name=l34 lab=CODE1}
 C {lab_pin.sym} 320 730 0 0 {name=l35 lab=B1}
@@ -78,12 +89,22 @@ C {lab_pin.sym} 20 920 0 0 {name=l49 lab=CODEB1}
 C {lab_pin.sym} -20 950 0 0 {name=l50 lab=CODE1}
 C {lab_pin.sym} 20 980 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 950 0 0 {name=l52 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 950 0 0 {name=MPA1 W=15 L=0.15 nf=1 mult=1 ad=2.475 as=4.65 pd=15.33 ps=30.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 920 0 0 {name=lpa1d lab=A1}
+C {lab_pin.sym} 280 950 0 0 {name=lpa1g lab=CODE1}
+C {lab_pin.sym} 320 980 0 0 {name=lpa1s lab=VSS}
+C {lab_pin.sym} 320 950 0 0 {name=lpa1b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 950 0 0 {name=MPB1 W=15 L=0.15 nf=1 mult=1 ad=2.475 as=4.65 pd=15.33 ps=30.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 920 0 0 {name=lpb1d lab=B1}
+C {lab_pin.sym} 580 950 0 0 {name=lpb1g lab=CODE1}
+C {lab_pin.sym} 620 980 0 0 {name=lpb1s lab=VSS}
+C {lab_pin.sym} 620 950 0 0 {name=lpb1b lab=VSS}
 T {BIT 2} 0 1220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=C2P W=16.99 L=16.99 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 0 {name=l53 lab=P}
 C {lab_pin.sym} 0 1330 0 0 {name=l54 lab=A2}
 T {4 x 134 fF each side} -40 1345 0 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=MS2 W=120 L=0.15 nf=8 mult=1 ad=17.4 as=21.75 pd=122.32 ps=152.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=MS2 W=120 L=0.15 nf=8 mult=1 ad=21.975 as=21.975 pd=137.93 ps=137.93 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1270 0 0 {name=l55 lab=A2}
 C {lab_pin.sym} 280 1300 0 0 {name=l56 lab=CODE2}
 C {lab_pin.sym} 320 1330 0 0 {name=l57 lab=B2}
@@ -109,6 +130,16 @@ C {lab_pin.sym} 20 1520 0 0 {name=l71 lab=CODEB2}
 C {lab_pin.sym} -20 1550 0 0 {name=l72 lab=CODE2}
 C {lab_pin.sym} 20 1580 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 20 1550 0 0 {name=l74 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1550 0 0 {name=MPA2 W=15 L=0.15 nf=1 mult=1 ad=2.475 as=4.65 pd=15.33 ps=30.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1520 0 0 {name=lpa2d lab=A2}
+C {lab_pin.sym} 280 1550 0 0 {name=lpa2g lab=CODE2}
+C {lab_pin.sym} 320 1580 0 0 {name=lpa2s lab=VSS}
+C {lab_pin.sym} 320 1550 0 0 {name=lpa2b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1550 0 0 {name=MPB2 W=15 L=0.15 nf=1 mult=1 ad=2.475 as=4.65 pd=15.33 ps=30.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1520 0 0 {name=lpb2d lab=B2}
+C {lab_pin.sym} 580 1550 0 0 {name=lpb2g lab=CODE2}
+C {lab_pin.sym} 620 1580 0 0 {name=lpb2s lab=VSS}
+C {lab_pin.sym} 620 1550 0 0 {name=lpb2b lab=VSS}
 T {VARACTOR AND FIXED CAPACITANCE} 0 1820 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=MVP W=90 L=0.5 nf=10 mult=1 ad=13.05 as=15.66 pd=92.9 ps=111.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1930 0 0 {name=l75 lab=VTUNE}
