@@ -1125,7 +1125,7 @@ proc draw_qvco {} {
     # net sees the feeds alike. Feeds run from each core edge at the core's
     # own pin layer, and the labelled one of each net goes on to the left
     # edge.
-    set trunks {VSS 51.0 2.0 VDD 53.4 2.0 VTUNE 55.1 0.6 EN 56.1 0.6
+    set trunks {VSS 51.0 2.0 VDD 53.4 2.0 EN 55.1 0.6 VTUNE 56.1 0.6
                 CODE0 57.1 0.6 CODE1 58.1 0.6 CODE2 59.1 0.6 VMID 60.1 0.6}
     set feeds [list \
         VSS m1 15.71 16.71 1 \
