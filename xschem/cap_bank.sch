@@ -57,7 +57,7 @@ C {lab_pin.sym} 620 320 0 0 {name=lpb0d lab=B0}
 C {lab_pin.sym} 580 350 0 0 {name=lpb0g lab=CODE0}
 C {lab_pin.sym} 620 380 0 0 {name=lpb0s lab=VSS}
 C {lab_pin.sym} 620 350 0 0 {name=lpb0b lab=VSS}
-T {pull-downs hold an on bit's nodes at VSS through the wake-up step of the tank common mode. Each is the outer finger of one switch chain, sharing its A or B stripe, so 15 um, and leaks about 30 pA/um off at ff, 70 C} 260 395 0 0 0 0.15 0.15 {}
+T {pull-downs hold an on bit's A and B at VSS while the tank common mode falls at wake-up. Each is the outer finger of a switch chain on its A or B stripe, hence 15 um like the chain; the twelve leak about 10 nA in all at ff, 70 C, code 0} 260 395 0 0 0 0.15 0.15 {}
 T {BIT 1} 0 620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=C1P W=11.98 L=11.98 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 670 0 0 {name=l31 lab=P}
