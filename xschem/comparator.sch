@@ -38,34 +38,34 @@ C {lab_pin.sym} 3480 0 0 0 {name=l22 lab=EN}
 C {lab_pin.sym} 3520 30 0 0 {name=l23 lab=TAIL}
 C {lab_pin.sym} 3520 0 0 0 {name=l24 lab=VDD}
 T {tail to VDD in power-down} 3560 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M1 W=8 L=1.5 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=M1 W=16 L=1.5 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l25 lab=TAIL}
 C {lab_pin.sym} -20 300 0 0 {name=l26 lab=INP}
 C {lab_pin.sym} 20 330 0 0 {name=l27 lab=X1}
 C {lab_pin.sym} 20 300 0 0 {name=l28 lab=VDD}
-T {input pair, 12 um2 each, sigma 2.4 mV} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=M2 W=8 L=1.5 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {input pair, 24 um2 each, pair sigma 1.7 mV} 60 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=M2 W=16 L=1.5 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 270 0 0 {name=l29 lab=TAIL}
 C {lab_pin.sym} 680 300 0 0 {name=l30 lab=INM}
 C {lab_pin.sym} 720 330 0 0 {name=l31 lab=X2}
 C {lab_pin.sym} 720 300 0 0 {name=l32 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 300 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 300 0 0 {name=M3 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 0 {name=l33 lab=X1}
 C {lab_pin.sym} 1380 300 0 0 {name=l34 lab=D2}
 C {lab_pin.sym} 1420 330 0 0 {name=l35 lab=D1}
 C {lab_pin.sym} 1420 300 0 0 {name=l36 lab=VDD}
-T {latch} 1460 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {latch, L = 0.5 for matching} 1460 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=M4 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 270 0 0 {name=l37 lab=X2}
 C {lab_pin.sym} 2080 300 0 0 {name=l38 lab=D1}
 C {lab_pin.sym} 2120 330 0 0 {name=l39 lab=D2}
 C {lab_pin.sym} 2120 300 0 0 {name=l40 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 300 0 0 {name=M5 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 270 0 0 {name=l41 lab=D1}
 C {lab_pin.sym} 2780 300 0 0 {name=l42 lab=D2}
 C {lab_pin.sym} 2820 330 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 2820 300 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 300 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 300 0 0 {name=M6 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 270 0 0 {name=l45 lab=D2}
 C {lab_pin.sym} 3480 300 0 0 {name=l46 lab=D1}
 C {lab_pin.sym} 3520 330 0 0 {name=l47 lab=VSS}
@@ -122,14 +122,14 @@ C {lab_pin.sym} 2120 870 0 0 {name=l85 lab=DET}
 C {lab_pin.sym} 2080 900 0 0 {name=l86 lab=DETB}
 C {lab_pin.sym} 2120 930 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 2120 900 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 900 0 0 {name=MBP1 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 900 0 0 {name=MBP1 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 870 0 0 {name=l89 lab=VDD}
 C {lab_pin.sym} 2780 900 0 0 {name=l90 lab=D2}
 C {lab_pin.sym} 2820 930 0 0 {name=l91 lab=BA}
 C {lab_pin.sym} 2820 900 0 0 {name=l92 lab=VDD}
-T {DETB = NOR(D2, DET)} 2860 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 900 0 0 {name=MBP2 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 870 0 0 {name=l93 lab=BA}
+T {DETB = NOR(D2, VSS, DET), built as the DET gate} 2860 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 900 0 0 {name=MBP2 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 870 0 0 {name=l93 lab=BB}
 C {lab_pin.sym} 3480 900 0 0 {name=l94 lab=DET}
 C {lab_pin.sym} 3520 930 0 0 {name=l95 lab=DETB}
 C {lab_pin.sym} 3520 900 0 0 {name=l96 lab=VDD}
@@ -166,3 +166,20 @@ C {lab_pin.sym} 4180 900 0 0 {name=l201 lab=ENB}
 C {lab_pin.sym} 4220 930 0 0 {name=l202 lab=VSS}
 C {lab_pin.sym} 4220 900 0 0 {name=l203 lab=VSS}
 T {QB sits between two off pfets in power-down, so it is pulled to VSS} 4260 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4900 900 0 0 {name=MBP3 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4920 870 0 0 {name=l204 lab=BA}
+C {lab_pin.sym} 4880 900 0 0 {name=l205 lab=VSS}
+C {lab_pin.sym} 4920 930 0 0 {name=l206 lab=BB}
+C {lab_pin.sym} 4920 900 0 0 {name=l207 lab=VDD}
+T {always on, in place of the ENB device of the DET gate} 4960 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5600 900 0 0 {name=MBN3 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5620 870 0 0 {name=l208 lab=DETB}
+C {lab_pin.sym} 5580 900 0 0 {name=l209 lab=VSS}
+C {lab_pin.sym} 5620 930 0 0 {name=l210 lab=VSS}
+C {lab_pin.sym} 5620 900 0 0 {name=l211 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6300 900 0 0 {name=MBN4 W=0.42 L=0.15 nf=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6320 870 0 0 {name=l212 lab=BB}
+C {lab_pin.sym} 6280 900 0 0 {name=l213 lab=VSS}
+C {lab_pin.sym} 6320 930 0 0 {name=l214 lab=VSS}
+C {lab_pin.sym} 6320 900 0 0 {name=l215 lab=VSS}
+T {off, so D1 and D2 see equal gates and equal drains behind them} 5660 840 0 0 0.2 0.2 {}
