@@ -24,8 +24,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from lo_measure import MeasureError, column, read_wrdata  # noqa: E402
 
-KIT_CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__and2_1",
-             "sky130_fd_sc_hd__dlygate4sd3_1", "sky130_fd_sc_hd__dlclkp_1")
+LEVELS_ABOVE = ("benches/surroundings.spice", "spice/intaq.spice")
 MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 CORES = {"i": ("IP", "IN"), "q": ("QP", "QN")}
 GLOBAL_NETS = {"0", "gnd"}
@@ -348,7 +347,22 @@ def core_figures(folder, name, plus, minus):
 
 # DECKS
 
-def kit_cells(library, names=KIT_CELLS):
+def used_kit_cells(paths):
+    """Names of the kit's logic cells that the given files instantiate, in order of first use."""
+    names = []
+    for path in paths:
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise LoopError(f"{path}: {error.strerror}")
+        for line in logical_lines(text):
+            if line[0].lower() == "x":
+                names += re.findall(r"\bsky130_fd_sc_hd__\w+", line)
+    return list(dict.fromkeys(names))
+
+
+def kit_cells(library, names):
+    """The named subcircuits of the kit's cell library, as text."""
     try:
         text = Path(library).read_text()
     except OSError as error:
@@ -489,7 +503,8 @@ def main():
     opened, moved = opened_cell(text)
     opened_path = folder / "cells_opened.spice"
     opened_path.write_text(opened)
-    cells = kit_cells(Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    cells = kit_cells(Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+                      used_kit_cells(ROOT / path for path in LEVELS_ABOVE))
 
     figures, cores = {}, {}
     for core, (plus, minus) in CORES.items():

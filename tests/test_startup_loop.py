@@ -193,3 +193,14 @@ rdcn n 0 1meg
     assert found["loop_gain"] == pytest.approx(2.0, rel=1e-3)
     capacitance = 1e-12 + 2 * 50e-15 + 0.4e-12 / 2
     assert found["frequency"] == pytest.approx(1 / (2 * math.pi * math.sqrt(3e-9 * capacitance)), rel=2e-3)
+
+
+def test_kit_cells_are_read_from_the_levels_above(tmp_path):
+    level = tmp_path / "level.spice"
+    level.write_text("* sky130_fd_sc_hd__buf_1 is named in a comment only\n"
+                     "xa A VSS VSS VDD VDD Y sky130_fd_sc_hd__inv_2\n"
+                     "xb Y B VSS VSS VDD VDD\n+ Z sky130_fd_sc_hd__and2_1\n"
+                     "xc Z VSS VSS VDD VDD W sky130_fd_sc_hd__inv_2\n")
+    assert loop.used_kit_cells([level]) == ["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__and2_1"]
+    with pytest.raises(loop.LoopError, match="No such file"):
+        loop.used_kit_cells([tmp_path / "absent.spice"])
