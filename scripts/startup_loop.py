@@ -195,7 +195,8 @@ def opened_cell(text, cell="qvco"):
     ports = cells[cell][0]
     lines, moved = open_loops(flatten(cells, cell))
     body = "\n".join([f".subckt {cell} {' '.join(ports)}"] + lines + probes() + [".ends"])
-    kept = re.sub(rf"^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*", body, text, count=1, flags=re.M | re.S | re.I)
+    kept = re.sub(rf"^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*", lambda match: body, text, count=1,
+                  flags=re.M | re.S | re.I)
     if kept == text:
         raise LoopError(f"could not replace subcircuit {cell}")
     return kept, moved
