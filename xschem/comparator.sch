@@ -70,23 +70,23 @@ C {lab_pin.sym} 3520 270 0 0 {name=l45 lab=D2}
 C {lab_pin.sym} 3480 300 0 0 {name=l46 lab=D1}
 C {lab_pin.sym} 3520 330 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 3520 300 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MRD1 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MRD1 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l49 lab=D1}
 C {lab_pin.sym} -20 600 0 0 {name=l50 lab=CKB}
 C {lab_pin.sym} 20 630 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l52 lab=VSS}
-T {reset low while CLK is low} 60 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=MRD2 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reset low while CLK is low, 1/0.5 because their release at the strobe edge sets part of the offset} 60 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=MRD2 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 570 0 0 {name=l53 lab=D2}
 C {lab_pin.sym} 680 600 0 0 {name=l54 lab=CKB}
 C {lab_pin.sym} 720 630 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 720 600 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=MRX1 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=MRX1 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 0 {name=l57 lab=X1}
 C {lab_pin.sym} 1380 600 0 0 {name=l58 lab=CKB}
 C {lab_pin.sym} 1420 630 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 1420 600 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=MRX2 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=MRX2 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 0 {name=l61 lab=X2}
 C {lab_pin.sym} 2080 600 0 0 {name=l62 lab=CKB}
 C {lab_pin.sym} 2120 630 0 0 {name=l63 lab=VSS}
