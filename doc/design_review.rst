@@ -194,8 +194,8 @@ Cases from the review of the first cut
        synchroniser a runt CLK pulse, and DET_EN cut STROBE's first and last
        pulses.
      - The and2 on ENABLE stops REF in power-down. A dlclkp behind it, with
-       GATE driven by ENABLE through a dlygate4sd3 longer than the and2, makes
-       CLK. STROBE comes from a dlclkp on CLK gated by DET_EN.
+       GATE driven by ENABLE through two dlygate4sd1 in series, longer than
+       the and2 (see finding 26), makes CLK. STROBE comes from a dlclkp on CLK gated by DET_EN.
      - wake testbench with ENABLE rising while REF is high (first wake-up) and
        while it is low (second), sleep testbench with REF running at ff
      - covered: both wake-ups reach READY at tt, ss and ff, and the
