@@ -30,6 +30,13 @@ The attempts on the way, as loop gain at tt, ss and ff:
 - Rs of 8 um at 1.35 mA: 1.998 at ff, with code 3 not recovered
 - 1.4 mA with Rs of 6 um: 1.97 at ff, at 3.3 mA of supply
 
+Read on the drawn core, with the startup testbench opening the extracted
+qvco's pair gates behind probe sources, the loop gain is 2.03, 2.01 and 1.89
+at tt, ss and ff (CI run of 6b93925), and 1.84 and 1.88 at the crossings
+ff_hot_low and ff_passives_high (``make crossings`` on revision 1d63895). The
+drawn core's wiring loads the tank a little more than the schematic blocks
+did (1.94 at ff).
+
 Core held in the wrong sense
 ----------------------------
 
@@ -330,3 +337,90 @@ signoff's ng_nomodcheck. The comparison run at ss then stopped on the BSIM4
 check of the dlygate4sd3 cell's hvt pfet (Dsub and Pclm negative), the model
 already recorded under the power-down current at ss. The testbench now uses
 signoff's start-up file and fails when it is not set.
+
+Quadrature error of the mirror-drawn core
+-----------------------------------------
+
+The first drawn core was one core cell mirrored about the axis between the
+cores, as planned. Its quadrature error was 1.35, 1.06 and 1.46 deg at tt, ss
+and ff and 2.0 deg at the crossing ff_cold_high, against 0.07 deg for the
+schematic (CI run of 32c77c8). A quadrature pair is unchanged only by the
+rotation IP to QP to IN to QN to IP, with each body and coupling node
+following its device, and the mirror left capacitances with no rotated
+partner: 1.21 fF each between BNIN and BNQP and between BNIP and BNQN, the
+same on the PMOS bodies, 0.44 fF between coupling nodes of the two cores, and
+4.7 fF from BNIP to VBP against 0.3 fF for BNIN (the extracted table of that
+run, read pair by pair).
+
+Fix: the coupling cell and the cores were redrawn for the rotation. Each core
+is symmetric about its own P/N axis with its body, bias and coupling routes.
+The crossing and its dummy span the same four tracks and differ only in their
+vias, VSS walls and guard tracks part the routes bound for the two cores, a
+metal4 strip parts the MIM top plates across the axis, every pair device
+carries a dummy of its gate wire on its other strap, and each bank bit's A and
+B bias lines run to the same height. The largest spread of the extracted
+table under the rotation is now 0.144 fF, and the quad testbench reads 0.17,
+0.17 and 0.12 deg at tt, ss and ff (CI run of 6b93925) and at most 0.17 deg
+at the crossings.
+
+Faults met while redrawing, each mended before the redraw was merged:
+
+- a sign error in the Q core's bank CODE feeds shorted them (LVS);
+- via2 landing pads under Magic's minimum size (DRC);
+- crossing tracks of unequal length, which left the four crossing nets
+  unequal in the rotation table until every track spanned all four nets.
+
+Bank switches beyond the 1.8 V range
+------------------------------------
+
+The off bank switches' nodes returned to CODEB at VDD through 30 um
+res_high_po, and the bank MIM coupled most of the tank swing on top, so at ff,
+1.9 V, code 0 they swung from 1.61 to 2.25 V and each off switch saw 2.25 V
+from gate to drain (the review's reduced CI deck of 32c77c8), above the
+1.95 V of the kit's valid range.
+
+Fix: the CODEB inverter of each bit now runs between VSS and VMID, a mid-rail
+level from the bias cell, so an off switch's nodes sit at VMID and swing
+inside the range. The quad testbench at code 0 reads at most 1.38 V across any
+qvco device at tt, ss and ff (CI run of 6b93925).
+
+Two faults followed. With the on nodes held only through the res_high_po, the
+falling tank common mode at wake-up pulled them below VSS through the bank
+MIMs; a 15 um pull-down finger on CODE at the outer end of each switch chain
+now holds them at VSS. At ff the BIAS_EN edge coupled from the EN trunk into
+CODE0 and lifted it above the supply; the EN trunk now runs beside VDD and
+VTUNE beside CODE0. The wake testbench reads an NMOS body forward bias of at
+most 0.146 V (CI run of 6b93925).
+
+False READY with the tanks damped
+---------------------------------
+
+At the crossing ff_hot_low the wake testbench's damped-tank wake-up raised
+READY with no oscillation: hold sat 28 mV below replica at about 0.38 V, yet
+DET was high at two strobes in a row (the wake testbench of 32c77c8 rerun
+with hold, replica and strobe saved). The comparator's 8/1.5 um input pair had
+little overdrive at that level, so the latch and its unequal output loads
+(the DET and DETB gates) decided. The detect testbench's idle case started
+from its settled state and missed it.
+
+Fix: DET and DETB are driven by NOR gates of the same build, so the latch
+sees equal loads, the input pair is 16/1.5 um and the latch devices are
+0.5 um long. The detect testbench now follows hold and replica down from VDD
+through a wake-up, reads DET at every strobe and runs at 1.7 and 1.9 V, and a
+new testbench measures the comparator's offset over 20 mismatch samples. The
+first offset runs showed the reset devices' release at the strobe edge
+setting about a third of the spread, and they became 1/0.5 um. The idle hold
+now sits 24.6 to 42.7 mV below the replica at every corner and crossing, with
+the hold node down to 0.30 V (``make crossings`` on revision 1d63895),
+against an offset of 5.5 mV at 3 sigma (CI run of 6b93925), and the damped
+wake-up ends in TIMEOUT at every corner and crossing.
+
+Device voltages on two netlists
+-------------------------------
+
+The first device-voltage runs read the bank's nets by their extracted names
+(``xbanki_a0``), so the same testbenches stopped on the schematic netlist,
+where they are ``xbanki.a0``. The quad and wake testbenches now save both
+names, ngspice drops the one that does not exist, and the script reads the
+node voltages from the ngspice raw file, which holds what was saved.
+

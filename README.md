@@ -33,54 +33,75 @@ sequencer bring the core up from power-down and raise READY.
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone of
-revision d302948 with an empty HOME (32 minutes on 8 cores). The datasheet
+revision 6b93925 with an empty HOME (37.7 minutes on 8 cores). The datasheet
 (`doc/datasheet.md`) gives every row at each corner from the same run, with
-its curves and the limits of the models. Every testbench
-simulates the extracted qvco core with the schematic bias, detector and
-comparator, except startup and coupling, which build one core from the
-schematic lc_pair and cap_bank (marked schematic). signoff labels every row of
-`signoff/intaq.toml` "on the schematic" because those other blocks are not
-drawn, while the qvco in each deck is Magic's extraction. The typical column
-is tt, 1.8 V, 27 C. The worst column is the worst of tt, ss (1.7 V, 0 C, res
-and cap high) and ff (1.9 V, 70 C, res and cap low), or of the ten fixed-seed
-mismatch samples at tt and ss where the row asks for them.
+its curves and the limits of the models. Every testbench simulates the
+extracted qvco core with the schematic bias, detector and comparator, except
+the coupling run, which drives one schematic lc_pair and is not part of that
+run. signoff labels every row of `signoff/intaq.toml` "on the schematic"
+because those other blocks are not drawn, while the qvco in each deck is
+Magic's extraction. The typical column is tt, 1.8 V, 27 C. The worst column is
+the worst of tt, ss (1.7 V, 0 C, res and cap high) and ff (1.9 V, 70 C, res
+and cap low), or of the ten fixed-seed mismatch samples at tt and ss where the
+row asks for them.
 
 | Figure | Testbench | tt | Worst | Limit |
 |---|---|---|---|---|
-| Lowest frequency over codes and tuning | tune | 2.200 GHz | 2.253 GHz (ff) | at most 2.36 GHz |
-| Highest frequency over codes and tuning | tune | 2.712 GHz | 2.671 GHz (ss) | at least 2.52 GHz |
-| Least overlap of adjacent codes | tune | 51.8 MHz | 41.6 MHz (ss) | at least 0 |
+| Lowest frequency over codes and tuning | tune | 2.191 GHz | 2.242 GHz (ff) | at most 2.36 GHz |
+| Highest frequency over codes and tuning | tune | 2.679 GHz | 2.641 GHz (ss) | at least 2.52 GHz |
+| Least overlap of adjacent codes | tune | 49.0 MHz | 39.0 MHz (ss) | at least 0 |
 | Points with Q not lagging I (sense runs) | tune | 0 | 0 | 0 |
-| Quadrature error, worst code | quad | 1.35 deg | 1.46 deg (ff) | at most 3 deg |
-| Quadrature error under mismatch, worst of ten samples | quad | 2.48 deg (sample 1) | 2.48 deg (tt, sample 1; ss 2.15) | at most 5 deg |
+| Quadrature error, worst code | quad | 0.17 deg | 0.17 deg (ss) | at most 3 deg |
+| Quadrature error under mismatch, worst of ten samples | quad | 1.22 deg (sample 5) | 1.22 deg (tt, sample 5; ss 1.15) | at most 5 deg |
 | Codes with Q not lagging I under mismatch | quad | 0 | 0 | 0 |
-| Slowest departure from the wrong sense | quad, tune | 8.71 deg/ns | 8.71 deg/ns (tune, tt) | at least 1 deg/ns |
-| Differential swing, least code | quad | 1263 mVpp | 1212 mVpp (ss) | at least 400 mVpp |
-| I/Q amplitude imbalance | quad | 0.55% | 0.59% (ff) | at most 3% (stretch) |
-| Bulk junction current, share of the tail | quad | 0.00003% | 0.001% (ff) | at most 1% |
+| Differential swing, least code | quad | | 1269 mVpp (ss) | at least 400 mVpp |
+| I/Q amplitude imbalance | quad | 0.19% | 0.25% (ss) | at most 3% (stretch) |
+| Bulk junction current, share of the tail | quad | 0.00002% | 0.002% (ff) | at most 1% |
+| Largest Vgs, Vgd or Vds in qvco, code 0 | quad | 1.38 V | 1.38 V (ss) | at most 1.95 V |
+| NMOS body forward bias in qvco, code 0 | quad | 0.036 V | 0.20 V (ss) | at most 0.3 V |
 | Whole circuit wakes with READY and no TIMEOUT | wake | 1 | 1 | 1 |
 | ENABLE to READY | wake | 249.5 ns | 280.8 ns (ss) | at most 500 ns |
-| Quadrature error at READY | wake | 0.96 deg | 1.17 deg (ff) | at most 3 deg |
-| Peak junction current over the wake-up run | wake | 0.0002% | 0.002% (ff) | at most 1% |
-| Body conduction against the VBN and VBP currents | wake | 0.096% | 0.21% (ss) | printed, no row |
-| Supply current, running | wake | 3.56 mA | | at most 4.5 mA at tt |
-| Wrong-sense drive leaves Q leading I (lag at its end) | wake_sense | 1 (269.6 deg) | 1 (270.0 deg, ss) | 1 |
+| Quadrature error at READY | wake | 0.06 deg | 0.60 deg (ss) | at most 3 deg |
+| Peak junction current over the wake-up run | wake | 0.001% | 0.015% (ff) | at most 1% |
+| Body conduction against the VBN and VBP currents | wake | 0.071% | 0.16% (ss) | printed, no row |
+| Largest Vgs, Vgd or Vds in qvco, whole run | wake | 1.81 V | 1.92 V (ff) | at most 1.95 V |
+| NMOS body forward bias in qvco, whole run | wake | 0.099 V | 0.15 V (ss) | at most 0.3 V |
+| PMOS body forward bias in qvco, whole run | wake | 0.50 V | 0.54 V (ss) | printed, no row |
+| PMOS body reverse bias in qvco, whole run | wake | 1.90 V | 2.02 V (ff), open | printed, no row |
+| Supply current, running | wake | 3.58 mA | | at most 4.5 mA at tt |
+| Wrong-sense drive leaves Q leading I (lag at its end) | wake_sense | 1 (269.2 deg) | 1 (269.9 deg, ff) | 1 |
 | Three starts wake with READY, order I+, Q+, I-, Q- | wake_sense | 1 | 1 | 1 |
 | ENABLE to READY, worst of the three starts | wake_sense | 249.7 ns | 281.1 ns (ss) | at most 500 ns |
-| Quadrature error at READY, worst of the three starts | wake_sense | 1.23 deg | 1.23 deg (tt) | at most 3 deg |
-| Supply current, power-down | sleep | 7.2 nA | 45.2 nA at ff (154 nA at ss, not judged) | at most 200 nA at ff |
+| Quadrature error at READY, worst of the three starts | wake_sense | 0.29 deg | 1.54 deg (ss) | at most 3 deg |
+| Supply current, power-down | sleep | 7.2 nA | 45.4 nA (ff); 8.3 nA at ss | at most 200 nA |
 | Nodes whose power-down level depends on the start | sleep | 0 | 0 | 0 |
-| Phase noise at 1 MHz, Leeson estimate | noise | -117.3 dBc/Hz | -116.6 dBc/Hz (ff) | at most -110 (stretch) |
-| Detector and comparator: DET running, idle, sink margin | detect | 1, 0, 0.25 V | 1, 0, 0.18 V (ff) | 1, 0, at least 0 |
-| Tail Vds - Vdsat, code 7 (schematic) | startup | 0.24 V | 0.043 V (ss) | at least 0 |
-| Loop gain (gm_n + gm_p) Rp/2, code 7 (schematic) | startup | 2.11 | 1.94 (ff) | at least 2, open |
-| VBN (schematic) | startup | 0.290 V | 0.281 V (ff), 0.297 V (ss) | 0.2 to 0.4 V |
-| VDD - VBP (schematic) | startup | 0.306 V | 0.285 V (ff), 0.325 V (ss) | 0.2 to 0.4 V |
-| Quadrature error of qvco alone, code 4 | core (`signoff/qvco.toml`) | 0.97 deg | 1.24 deg (ff) | at most 3 deg |
-| Model frequency against the transistors, code 4 (model) | model | 0.109% | 0.129% (ss) | at most 0.5% |
+| Phase noise at 1 MHz, Leeson estimate | noise | -117.7 dBc/Hz | -117.0 dBc/Hz (ff) | at most -110 (stretch) |
+| DET running and idle, at 1.7 and 1.9 V | detect | 1, 0 | 1, 0 | 1, 0 |
+| Hold minus replica, idle, at 1.7 and 1.9 V | detect | -30.6, -31.9 mV | -28.3 mV (ff, 1.7 V) | printed, against the offset |
+| Detector sink Vds - Vdsat | detect | 0.20 V | 0.13 V (ff, 1.9 V) | at least 0 |
+| Comparator offset, 3 sigma of 20 samples | detect_offset | 5.5 mV | 5.1 mV (ss) | within 10 mV |
+| Tail Vds - Vdsat, code 7 | startup | 0.24 V | 0.027 V (ss) | at least 0 |
+| Loop gain (gm_n + gm_p) Rp/2, code 7 | startup | 2.03 | 1.89 (ff) | at least 2, open |
+| VBN | startup | 0.292 V | 0.276 V (ss), 0.309 V (ff) | 0.2 to 0.4 V |
+| VDD - VBP | startup | 0.298 V | 0.281 V (ss), 0.314 V (ff) | 0.2 to 0.4 V |
+| Quadrature error of qvco alone, code 4 | core (`signoff/qvco.toml`) | 0.107 deg | 0.107 deg (tt) | at most 3 deg |
+| Model frequency against the transistors, code 4 (model) | model | 0.164% | 0.172% (ss) | at most 0.5% |
 | Sequencer testbench failures, outputs unknown after reset | sequencer | 0, 0 | | 0, 0 |
 | Router, antenna and DRC violations of the sequencer | flow | 0 | | 0 |
 | Worst setup and hold slack, slow and fast, 5% derate | flow | 9.17 ns, 1.16 ns | | at least 0 |
+
+The startup testbench opens the cross-coupled gates of the extracted qvco
+behind probe sources and reads the pair's gm and the loaded tank at
+resonance from small-signal injections, so its rows judge the drawn core. The
+loop gain at ff stays below the project's target of 2 and is listed in
+`signoff/pending`, with two cases that no row judges: the bias cell's IBIAS
+switch beyond 1.95 V when the IBIAS pin is left open, and the bank's PMOS body
+reverse bias when every CODE bit falls in power-down.
+
+The output common mode, read from the quad testbench's waveforms of the same
+run (mean of each pair over its last 10 ns, every code), is 1.20 to 1.24 V at
+tt, 0.99 to 1.05 V at ss and 1.44 V at ff. Over the crossings of
+`make crossings` it stays within 0.99 to 1.44 V.
 
 The crossings of the specification's ranges (ss and ff at the other supply and
 temperature, and passives against transistors) are recorded in
@@ -90,49 +111,62 @@ temperature, and passives against transistors) are recorded in
 
 `layout/qvco.tcl` draws qvco in Magic: the lc_pair and cap_bank cells, one
 core cell holding both, the coupling cell with the eight MIMs and their Rs and
-Rb, and the top cell that places the core cell twice, mirrored about the
-coupling cell. Each NMOS sits in its own p-well in deep n-well and each PMOS
+Rb, and the top cell that places the I core above the coupling cell and the Q
+core below it. Each NMOS sits in its own p-well in deep n-well and each PMOS
 in its own n-well, with guard rings and floating poly dummies at the ends of
-every finger row. The inverted I-to-Q crossing lies on the body side of the
-coupling capacitors, with an equal dummy crossing on the I side, and a VSS
-strip on metal3 runs along the axis between the I and Q tank plates. `make
-layout` builds it under `build/layout`, and `signoff/qvco.toml` checks DRC,
-LVS and the short `core` testbench on its extraction.
+every finger row. `make layout` builds it under `build/layout`, and
+`signoff/qvco.toml` checks DRC, LVS and the short `core` testbench on its
+extraction.
+
+A quadrature pair is balanced only under the rotation IP to QP to IN to QN to
+IP, with each body, coupling and bank node following its device, so the
+layout is drawn for that symmetry rather than for a mirror image of one core.
+Each core is symmetric about its own P/N axis, with its body, bias and
+coupling routes. In the coupling cell the MIMs of each half hang on that half's
+tank and drive the other core's bodies, the inverted I-to-Q crossing and a
+dummy crossing on the I side use the same four tracks with only their vias
+different, and VSS walls and guard tracks part the routes bound for the two
+cores. A metal3 VSS strip and a metal4 strip above it run along the axis
+between the two MIM rows. Every pair device carries a dummy of its gate wire
+on its other strap, and each bank bit's A and B bias lines run to the same
+height.
 
 ![qvco layout](doc/qvco_layout.png)
 
 The plot is made from the built layout by `make layout-plot`
-(`scripts/layout_png.py`). Extracted capacitance of the matched nets, from the
-`pex` check of the same run, against an aim of 0.6 fF between the cores:
+(`scripts/layout_png.py`). `make rotation-table` prints the extracted
+capacitance table under the rotation (`scripts/rotation_table.py`): for every
+capacitance it finds the orbit of its net pair under the rotation and prints
+the spread of that orbit, and it lists every capacitance between an I-core net
+and a Q-core net. From the pex netlist of the CI run above
+(`build/signoff/qvco/netlists/qvco.spice`), the largest spreads are:
 
-| Net pair | I core | Q core | Difference |
-|---|---|---|---|
-| IP / QP | 277.77 fF | 278.13 fF | -0.35 fF |
-| IN / QN | 277.96 fF | 277.61 fF | +0.35 fF |
-| BNIP / BNQP | 64.19 fF | 64.24 fF | -0.04 fF |
-| BNIN / BNQN | 63.59 fF | 63.65 fF | -0.07 fF |
-| BPIP / BPQP | 77.35 fF | 77.75 fF | -0.40 fF |
-| BPIN / BPQN | 79.35 fF | 79.51 fF | -0.16 fF |
+| Orbit under the rotation | Values | Spread |
+|---|---|---|
+| KPIN, KPQN, KPIP, KPQP to VSS | 16.770, 16.626, 16.770, 16.626 fF | 0.144 fF |
+| KNIN, KNQN, KNIP, KNQP to VSS | 17.721, 17.584, 17.721, 17.584 fF | 0.136 fF |
+| KNIN-KPIN, KNQN-KPQN, KNIP-KPIP, KNQP-KPQP | 8.670, 8.778, 8.651, 8.759 fF | 0.127 fF |
+| bank bit 1 A and B nodes to VSS, both cores | 8.621, 8.621, 8.540, 8.540 fF | 0.081 fF |
+| IN, QN, IP, QP to VSS | 38.001, 37.990, 38.069, 38.058 fF | 0.079 fF |
+| KPIN-KPQP, KPIN-KPQN, KPIP-KPQN, KPIP-KPQP | 0.054, 0, 0.054, 0 fF | 0.054 fF |
 
-The direct capacitance between IP and QP (and between IN and QN) is 0.013 fF
-with the axis strip, against 1.35 fF without it.
+K names a coupling node, between a coupling MIM and its Rs. No orbit of the
+body nets (BN, BP) reaches 0.042 fF. Between an I-core net and a Q-core net the
+only capacitances above 0.05 fF are the eight coupling MIMs themselves
+(35.97 fF each, all equal) and KPIN-KPQP and KPIP-KPQN at 0.054 fF, whose
+rotated partners KPIN-KPQN and KPIP-KPQP are absent. The quad testbench reads
+its quadrature error from the I and Q zero crossings of the whole circuit
+with this extracted qvco, at each code, after a kick toward the wanted sense:
+0.17, 0.17 and 0.12 deg at tt, ss and ff in the CI run, against 1.35, 1.06 and
+1.46 deg for the mirror-drawn core of revision 32c77c8.
 
 The coupling testbench drives one coupling branch into a biased lc_pair
 (schematic, tt, `signoff sim signoff/intaq.toml coupling --corner tt` on
 revision 7bb3b29, which has the same coupling and pair). It reads m = 0.157
 with the coupling current lagging the ideal by 52.0 degrees, against 0.069 at
-69 degrees in the first cut. The sensitivity run on the extracted core at tt
-(`signoff sim signoff/intaq.toml sensitivity --corner tt`, revision 7bb3b29,
-whose core extracts to the same netlist) reads -0.41 deg per fF added on IP
-and -0.041 deg per fF on the body BNIP. The tank and body differences above
-therefore account for about 0.15 degrees of the 1.35 degrees that the quad
-testbench reads at tt. The rest is not traced to a difference in capacitance:
-the tank-to-body and body-to-body capacitances of the two cores also agree
-within 0.3 fF, and the schematic netlist reads 0.07 degrees (`signoff sim
-signoff/intaq.toml quad --corner tt --schematic --samples 0`, revision
-80b0a04). The quadrature error on the extracted core stays within the 1.5
-degree target at tt, ss and ff but reaches 2.0 degrees at the crossing
-ff_cold_high.
+69 degrees in the first cut. The sensitivity run on the extracted core of that
+revision, before the redraw, read -0.41 deg per fF added on IP and -0.041 deg
+per fF on the body BNIP. Neither runs in CI, as no row uses them.
 
 ## Real-number model
 
@@ -141,8 +175,8 @@ envelope, the I and Q outputs, power-down and the supply current for chip
 simulations. The model testbench fits it at each corner on driven copies of
 the extracted qvco with all its tank loads (`scripts/model_fit.py`), runs it
 in Icarus, and compares it with the whole transistor core through the top
-level at code 4, which the fit never reads. The model reads 0.109%, 0.129% and
-0.088% above the transistors at tt, ss and ff (CI run of d302948). The
+level at code 4, which the fit never reads. The model reads 0.164%, 0.172% and
+0.127% above the transistors at tt, ss and ff (CI run of 6b93925). The
 datasheet gives its equations, its fitted figures and its limits.
 
 ## Ports
@@ -156,7 +190,7 @@ datasheet gives its equations, its fitted figures and its limits.
 | RST_N | input | CMOS, active low | asynchronous assert, synchronous release |
 | CODE[2:0] | input | CMOS, static | band code, 7 is the lowest band |
 | VTUNE | input | 0.2 to 1.5 V | varactor well |
-| IP, IN, QP, QN | output | about VDD/2 | each drives one mixer switch pair |
+| IP, IN, QP, QN | output | common mode 0.99 to 1.44 V over the corners | each drives the gates of one mixer switch pair, whose switches never turn off (see the datasheet) |
 | READY | output | CMOS | high once two detections in a row were seen |
 | TIMEOUT | output | CMOS | high if no amplitude was seen 64 REF cycles after release |
 
@@ -185,14 +219,15 @@ named in that script only.
 testbench at tt, ss and ff with the mismatch samples and holds each figure to
 the specification. `.ci/run` builds everything, runs the tests and then
 `signoff run` on each configuration in `signoff/` (the whole circuit, and the
-drawn core alone). That run of revision d302948 on a clean clone with an empty
-HOME took 32 minutes on 8 cores, of which 21 minutes were the testbenches and
-10 minutes the three planted faults of `signoff/intaq.toml`, and gave the
-figures of the table above. No single ngspice run reaches 10 CPU minutes: the
-longest, the wake-up and wrong-sense testbenches at ff, took 4.3 and 4.0 CPU
-minutes when run alone (revision 80b0a04). The model testbench runs ten
-ngspice decks one after another at each corner, which took 6.0 minutes at tt
-in that run.
+drawn core alone). That run of revision 6b93925 on a clean clone with an empty
+HOME took 37.7 minutes on 8 cores, of which 24.6 minutes were the testbenches
+and 12.2 minutes the three planted faults of `signoff/intaq.toml`, and gave
+the figures of the table above. By the times of their output files in that
+run, with eight runs sharing the cores, the longest single ngspice runs were
+the tune testbench at ff (5.5 minutes), the wake-up testbench at ff (4.1
+minutes) and the wrong-sense testbench at ff (3.8 minutes). The model
+testbench runs ten ngspice decks one after another at each corner, which took
+5.7 minutes at tt.
 
 `make crossings` runs each block's shortest testbench at the crossings of the
 specification's ranges (`crossings/crossings.toml`), outside CI. Use `make -j5
@@ -219,6 +254,9 @@ slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) cell libraries.
 | `flow/`, `scripts/flow_figures.py` | the sequencer through the stock OpenROAD flow, and its figures |
 | `benches/` | ngspice testbenches and the common surroundings |
 | `scripts/lo_measure.py` | quadrature, band and wake-up figures from the testbench waveforms |
+| `scripts/startup_loop.py` | the startup testbench: loop gain, tail margin and body bias of the extracted core, its pair gates opened behind probe sources |
+| `scripts/device_voltages.py` | largest terminal voltages and body biases of every MOS device of qvco and bias, from the quad and wake runs |
+| `scripts/rotation_table.py` | the extracted capacitance table under the quadrature rotation (`make rotation-table`) |
 | `signoff/` | configurations, locked limits and the pending list |
 | `crossings/` | corners at the crossings of the specification's ranges |
 | `tests/` | tests of the project's scripts, and the planted faults in `tests/faults/` |

@@ -23,7 +23,7 @@ bias, detector and comparator as schematics, unless it is marked otherwise.
 | RST_N | input | CMOS, active low | asynchronous assert, synchronous release |
 | CODE[2:0] | input | CMOS, static | band code, binary, 7 is the lowest band |
 | VTUNE | input | 0.2 to 1.5 V | varactor well |
-| IP, IN, QP, QN | output | about 1.2 V common mode | each drives one mixer switch pair |
+| IP, IN, QP, QN | output | common mode 0.99 to 1.44 V over the corners | each drives the gates of one mixer switch pair |
 | READY | output | CMOS | high once two detections in a row were seen |
 | TIMEOUT | output | CMOS | high if no amplitude was seen 64 REF cycles after the release |
 
@@ -34,7 +34,7 @@ bias, detector and comparator as schematics, unless it is marked otherwise.
 | Supply | 1.7 to 1.9 V |
 | Temperature | 0 to 70 C |
 | Tank inductors | 3.0 nH differential, Q 10 at 2.44 GHz (2.3 Ohm in each leg), outside the drawn core |
-| Load on each output | one mixer switch pair, two nfet_01v8 of 10/0.15 um, sources and drains at 0.2 V through 100 Ohm |
+| Load on each output | the gates of one mixer switch pair, two nfet_01v8 of 10/0.15 um with sources and drains at 0.2 V through 100 Ohm; with the LO's common mode at 0.99 to 1.44 V these switches never turn off, so the load is their gate capacitance, not a commutating mixer |
 | Bias current | 50 uA from a pfet_01v8 mirror |
 | VTUNE source | 10 kOhm |
 | Logic inputs | driven by sky130_fd_sc_hd__inv_2 |
@@ -42,40 +42,50 @@ bias, detector and comparator as schematics, unless it is marked otherwise.
 The corners of the specification are tt (1.8 V, 27 C), ss (1.7 V, 0 C, resistors
 and capacitors high) and ff (1.9 V, 70 C, resistors and capacitors low).
 
+The outputs' common mode is not VDD/2. Read from the quad testbench's
+waveforms of the CI run named below (mean of each pair over its last 10 ns,
+every code), it is 1.20 to 1.24 V at tt, 0.99 to 1.05 V at ss and 1.44 V at
+ff, and stays within 0.99 to 1.44 V at the crossings of the specification's
+ranges. The lowest point of any output over the cycle is 0.82 V at tt, 0.62 V
+at ss and 1.05 V at ff in the same waveforms. With the mixer switches' sources
+and drains at 0.2 V, their gate-source voltage never falls below 0.42 V, so
+they stay on, or near threshold at ss, over the whole LO cycle and never
+commutate.
+
 ## Performance
 
 Every figure below comes from one run of `.ci/run` on a clean clone of
-revision d302948 with an empty HOME, which ran `signoff run
+revision 6b93925 with an empty HOME, which ran `signoff run
 signoff/intaq.toml`. The source column says what was simulated: extracted
 means the Magic extraction of qvco with the schematic bias, detector and
-comparator around it, schematic means one core built from the schematic
-lc_pair and cap_bank, model means the real-number model against the
+comparator around it, model means the real-number model against the
 extracted core, and logic means the sequencer's RTL, its synthesised netlist
-or its placed and routed layout. The mismatch column is the worst of ten fixed-seed samples at
-tt and at ss. The plots below were drawn by `scripts/datasheet_plots.py`
-(`make datasheet-plots`) from that run's testbench folders, and the layout
-plot by `make layout-plot`.
+or its placed and routed layout. The mismatch column is the worst of ten
+fixed-seed samples at tt and at ss. The plots below were drawn by
+`scripts/datasheet_plots.py` (`make datasheet-plots`) from that run's
+testbench folders, and the layout plot by `make layout-plot` from the same
+revision.
 
 | Row of the specification | Limit | tt | ss | ff | Mismatch, worst | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency over codes and tuning | at most 2.36 GHz | 2.200 GHz | 2.138 GHz | 2.253 GHz | | extracted |
-| Highest frequency over codes and tuning | at least 2.52 GHz | 2.712 GHz | 2.671 GHz | 2.724 GHz | | extracted |
-| Least overlap of adjacent codes in the band | at least 0 | 51.8 MHz | 41.6 MHz | 53.9 MHz | | extracted |
+| Lowest frequency over codes and tuning | at most 2.36 GHz | 2.191 GHz | 2.131 GHz | 2.242 GHz | | extracted |
+| Highest frequency over codes and tuning | at least 2.52 GHz | 2.679 GHz | 2.641 GHz | 2.687 GHz | | extracted |
+| Least overlap of adjacent codes in the band | at least 0 | 49.0 MHz | 39.0 MHz | 52.4 MHz | | extracted |
 | Points where Q does not lag I | 0 | 0 | 0 | 0 | 0 | extracted |
-| Quadrature error, worst code | at most 3 deg | 1.35 deg | 1.06 deg | 1.46 deg | | extracted |
-| Quadrature error under mismatch | at most 5 deg | | | | 2.48 deg (tt, sample 1) | extracted |
-| Largest bulk junction current, share of the tail | at most 1% | 0.00003% | 0.000002% | 0.0010% | | extracted |
-| Differential swing, each pair | at least 400 mVpp at ss | | 1212 mVpp | | | extracted |
-| I/Q amplitude imbalance (stretch) | at most 3% | 0.55% | 0.48% | 0.59% | | extracted |
+| Quadrature error, worst code | at most 3 deg | 0.17 deg | 0.17 deg | 0.12 deg | | extracted |
+| Quadrature error under mismatch | at most 5 deg | | | | 1.22 deg (tt, sample 5) | extracted |
+| Largest bulk junction current, share of the tail | at most 1% | 0.00002% | 0.0000005% | 0.0021% | | extracted |
+| Differential swing, each pair | at least 400 mVpp at ss | | 1269 mVpp | | | extracted |
+| I/Q amplitude imbalance (stretch) | at most 3% | 0.19% | 0.25% | 0.21% | | extracted |
 | Whole circuit wakes with READY, order I+, Q+, I-, Q- | 1 | 1 | 1 | 1 | | extracted |
-| ENABLE to READY | at most 500 ns | 249.5 ns | 280.9 ns | 249.5 ns | | extracted |
-| Quadrature error at READY | at most 3 deg | 0.96 deg | 0.46 deg | 1.17 deg | | extracted |
-| Peak junction current during wake-up | at most 1% | 0.0002% | 0.0001% | 0.0020% | | extracted |
-| Supply current, running | at most 4.5 mA at tt | 3.56 mA | | | | extracted |
-| Supply current, power-down | at most 200 nA at ff | | | 45.2 nA | | extracted |
+| ENABLE to READY | at most 500 ns | 249.5 ns | 280.8 ns | 249.5 ns | | extracted |
+| Quadrature error at READY | at most 3 deg | 0.06 deg | 0.60 deg | 0.26 deg | | extracted |
+| Peak junction current during wake-up | at most 1% | 0.0012% | 0.0004% | 0.015% | | extracted |
+| Supply current, running | at most 4.5 mA at tt | 3.58 mA | | | | extracted |
+| Supply current, power-down | at most 200 nA at ff | | | 45.4 nA | | extracted |
 | Nodes floating in power-down | 0 | 0 | 0 | 0 | | extracted |
-| Model frequency against the transistors, code 4 | at most 0.5% | 0.109% | 0.129% | 0.088% | | model |
-| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 dBc/Hz | -117.3 dBc/Hz | -117.5 dBc/Hz | -116.6 dBc/Hz | | extracted |
+| Model frequency against the transistors, code 4 | at most 0.5% | 0.164% | 0.172% | 0.127% | | model |
+| Phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 dBc/Hz | -117.7 dBc/Hz | -118.1 dBc/Hz | -117.0 dBc/Hz | | extracted |
 | Sequencer testbench failures | 0 | 0 | | | | logic |
 | Outputs unknown after reset, RTL and netlist | 0 | 0 | | | | logic |
 | Router, antenna and DRC violations | 0 | 0 | | | | logic |
@@ -86,20 +96,49 @@ The project's own rows, from the same run:
 
 | Project row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Tail Vds - Vdsat, code 7 | at least 0 | 0.245 V | 0.043 V | 0.509 V | schematic |
-| Loop gain (gm_n + gm_p) Rp/2, code 7 | at least 2 | 2.11 | 2.12 | 1.94, open | schematic |
-| VBN | 0.2 to 0.4 V | 0.290 V | 0.297 V | 0.281 V | schematic |
-| VDD - VBP | 0.2 to 0.4 V | 0.306 V | 0.325 V | 0.285 V | schematic |
-| DET with the core running, and idle | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | extracted |
-| Least Vds - Vdsat of the detector's sinks | at least 0 | 0.246 V | 0.288 V | 0.178 V | extracted |
+| Tail Vds - Vdsat, code 7 | at least 0 | 0.242 V | 0.027 V | 0.520 V | extracted |
+| Loop gain (gm_n + gm_p) Rp/2, code 7 | at least 2 | 2.03 | 2.01 | 1.89, open | extracted |
+| VBN | 0.2 to 0.4 V | 0.292 V | 0.276 V | 0.309 V | extracted |
+| VDD - VBP | 0.2 to 0.4 V | 0.298 V | 0.281 V | 0.314 V | extracted |
+| DET running and idle, at 1.7 and 1.9 V | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | extracted |
+| Hold minus replica, idle, at 1.7 and 1.9 V | printed | -30.6, -31.9 mV | -33.1, -34.7 mV | -28.3, -29.4 mV | extracted |
+| Hold minus replica, running, at 1.7 and 1.9 V | printed | 310, 324 mV | 294, 310 mV | 309, 318 mV | extracted |
+| Least Vds - Vdsat of the detector's sinks | at least 0 | 0.202 V | 0.270 V | 0.128 V | extracted |
+| Comparator offset, 3 sigma of 20 samples | within 10 mV | 5.5 mV | 5.1 mV | | schematic |
 | Three starts wake, one driven into the wrong sense | 1 | 1 | 1 | 1 | extracted |
 | ENABLE to READY, worst of the three starts | at most 500 ns | 249.7 ns | 281.1 ns | 249.7 ns | extracted |
-| Quadrature error at READY, worst of the three | at most 3 deg | 1.23 deg | 0.57 deg | 1.14 deg | extracted |
+| Quadrature error at READY, worst of the three | at most 3 deg | 0.29 deg | 1.54 deg | 0.19 deg | extracted |
+| Supply current, power-down, every corner | at most 200 nA | 7.2 nA | 8.3 nA | 45.4 nA | extracted |
+| Largest Vgs, Vgd or Vds in qvco, running at code 0 | at most 1.95 V | 1.38 V | 1.38 V | 1.33 V | extracted |
+| NMOS body forward bias in qvco, running at code 0 | at most 0.3 V | 0.036 V | 0.204 V | 0 V | extracted |
+| Largest Vgs, Vgd or Vds in qvco, wake testbench | at most 1.95 V | 1.81 V | 1.71 V | 1.92 V | extracted |
+| NMOS body forward bias in qvco, wake testbench | at most 0.3 V | 0.099 V | 0.146 V | 0.117 V | extracted |
 
-The loop gain at ff stays below the project's target of 2, and two more cases
-are open (the body bias at the crossing of ff devices with high resistors, and
-154 nA of power-down current at ss, where no row applies). The crossings of the
-specification's ranges are recorded in the project's crossings notes.
+The device voltages are read at every saved instant from the terminals of
+every 1.8 V MOS device in the simulated netlist: running at code 0, with every
+bank switch off, and over the whole wake testbench (power-down, two wake-ups,
+the wake-up with IBIAS open and the one with the tanks damped). Printed beside
+them with no row, from the same runs:
+
+| Figure | Kit's range | tt | ss | ff |
+|---|---|---|---|---|
+| PMOS body forward bias in qvco, running at code 0 | 0.1 V | 0.36 V | 0.32 V | 0.41 V |
+| PMOS body forward bias in qvco, wake testbench | 0.1 V | 0.50 V | 0.54 V | 0.48 V |
+| PMOS body reverse bias in qvco, wake testbench | 1.95 V | 1.90 V | 1.78 V | 2.02 V, open |
+| Largest Vgs, Vgd or Vds in the bias cell, wake testbench | 1.95 V | 2.19 V, open | 2.09 V, open | 2.25 V, open |
+
+The specification sets the PMOS bodies near 0.3 V below the supply, so the
+PMOS pairs run with 0.3 to 0.55 V of forward body bias, beyond the 0.1 V to
+which the kit's models are characterised (see the limits of the models). The
+2.02 V of PMOS body reverse bias at ff lasts about 2 ns, while every CODE bit
+falls in power-down and pulls the bank's CODEB nodes about 0.12 V below VSS.
+The bias cell's 2.19 to 2.25 V appear only with the IBIAS pin left open,
+which lets the pin float to about -0.4 V in power-down.
+
+The loop gain at ff stays below the project's target of 2. It, the PMOS body
+reverse bias and the bias cell's devices with IBIAS open are listed as open.
+The crossings of the specification's ranges are recorded in the project's
+crossings notes.
 
 ## Wake-up
 
@@ -111,6 +150,14 @@ detections in a row and turns the detector and comparator off. If no second
 detection comes within 64 REF cycles (2 us) of the release, TIMEOUT rises
 instead. ENABLE low stops REF at the input gate, resets the sequencer, opens
 IBIAS, pulls the tank outputs and tails to VDD and turns the body bias off.
+ENABLE reaches the synchroniser's clock gate through two dlygate4sd1 cells, so
+the gate opens after the and2 on REF has settled. While BIAS_EN is low a small
+NMOS on EN holds each tail node, so it does not float above VDD when the
+pull-ups release. The body biases are VDD/6 from dividers of like
+res_high_po units, so the sheet resistance cancels. The bank's off switch
+nodes return to VMID, a mid-rail level from the bias cell, so they swing
+inside the 1.8 V devices' range; the on nodes are held at VSS by a pull-down
+finger at the end of each switch chain.
 
 ![Wake-up](datasheet_wakeup.png)
 
@@ -143,10 +190,17 @@ flicker corner.
 
 ![qvco layout](qvco_layout.png)
 
-The two cores are mirror images about the coupling capacitors on the axis,
-with the inverted I-to-Q crossing on the body side and an equal dummy
-crossing on the I side. Each NMOS sits in its own p-well in deep n-well and
-each PMOS in its own n-well, with guard rings and poly dummies.
+The I core lies above the coupling capacitors and the Q core below them. The
+layout is balanced under the quadrature rotation (IP to QP to IN to QN, with
+every body, coupling and bank node following its device): each core is
+symmetric about its own P/N axis, the inverted I-to-Q crossing and a dummy
+crossing on the I side share four tracks and differ only in their vias, and
+grounded walls and guard tracks part the routes bound for the two cores. In
+the extracted capacitance table of the CI run no orbit under the rotation
+spreads by more than 0.144 fF, and no capacitance between an I-core net and a
+Q-core net other than the coupling MIMs exceeds 0.054 fF. Each NMOS sits in
+its own p-well in deep n-well and each PMOS in its own n-well, with guard
+rings and poly dummies. The drawn core is 53,396 um2.
 
 ## Real-number model
 
@@ -182,19 +236,19 @@ The model testbench's figures at code 4 and VTUNE 0.85 V, from the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Model frequency | 2.3648 GHz | 2.3248 GHz | 2.3984 GHz |
-| Transistor frequency, 160 to 200 ns | 2.3622 GHz | 2.3218 GHz | 2.3963 GHz |
-| Transistor drift against 120 to 160 ns | -0.020% | -0.022% | -0.014% |
-| m | 0.153 | 0.154 | 0.146 |
-| phi | -22.6 deg | -23.9 deg | -23.1 deg |
-| Q | 9.62 | 9.46 | 9.76 |
-| Running swing, differential peak | 0.605 V | 0.571 V | 0.618 V |
-| Small-signal loop gain, core and loads | 3.94 | 4.04 | 3.52 |
-| Supply current, running | 3.59 mA | 3.47 mA | 3.68 mA |
-| Supply current, power-down (qvco, bias, detector) | 0.61 nA | 0.50 nA | 2.80 nA |
-| Tail rise time constant | 85.6 ns | 95.4 ns | 75.2 ns |
+| Model frequency | 2.3502 GHz | 2.3119 GHz | 2.3803 GHz |
+| Transistor frequency, 160 to 200 ns | 2.3463 GHz | 2.3079 GHz | 2.3773 GHz |
+| Transistor drift against 120 to 160 ns | -0.021% | -0.021% | -0.015% |
+| m | 0.154 | 0.154 | 0.148 |
+| phi | -20.1 deg | -20.9 deg | -21.9 deg |
+| Q | 9.56 | 9.40 | 9.69 |
+| Running swing, differential peak | 0.633 V | 0.594 V | 0.641 V |
+| Small-signal loop gain, core and loads | 4.01 | 4.05 | 3.59 |
+| Supply current, running | 3.66 mA | 3.51 mA | 3.75 mA |
+| Supply current, power-down (qvco, bias, detector) | 0.64 nA | 0.51 nA | 2.98 nA |
+| Tail rise time constant | 81.1 ns | 89.3 ns | 71.5 ns |
 
-The model sits 0.09 to 0.13% above the transistors. The driven fit holds the
+The model sits 0.13 to 0.17% above the transistors. The driven fit holds the
 tank voltage sinusoidal, so it leaves out the harmonic currents that lower a
 free-running oscillator's frequency slightly, one likely part of that offset. `model/intaq_tt.params` holds
 the parameters fitted at tt (`make model-params`), which the sequencer's
