@@ -19,10 +19,9 @@ import numpy as np
 import model_fit as fit
 from datasheet_plots import DatasheetError, read_model_tune
 from lo_measure import MeasureError, column, crossings, read_wrdata
+from startup_loop import LEVELS_ABOVE, LoopError, kit_cells, used_kit_cells
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__and2_1",
-             "sky130_fd_sc_hd__dlygate4sd1_1", "sky130_fd_sc_hd__dlclkp_1")
 
 # COMPARISON RUN
 CORE_TIME = 200e-9               # the bodies settle through their bias resistors for about 150 ns
@@ -85,21 +84,6 @@ vin cmi in 0
 vqp qp cmq 0
 vqn cmq qn 0"""
     return deck("Intaq model fit, power-down and bias ramp", header, netlist, body, "i(vdd)", output, stop, step=100e-12)
-
-
-def kit_cells(library, names):
-    """The named subcircuits of the kit's cell library, as text."""
-    try:
-        text = Path(library).read_text()
-    except OSError as error:
-        raise BenchError(f"{library}: {error.strerror}")
-    found = []
-    for name in names:
-        match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b.*?$", text, re.M | re.S | re.I)
-        if not match:
-            raise BenchError(f"{library} has no {name}")
-        found.append(match.group(0))
-    return "\n".join(found)
 
 
 def core_deck(header, netlist, cells, code, vdd, output):
@@ -246,7 +230,8 @@ def main():
     model_hz = float(frequency[mid[0]]) * 1e9
 
     # TRANSISTOR COMPARISON
-    cells = kit_cells(Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", KIT_CELLS)
+    cells = kit_cells(Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+                      used_kit_cells(ROOT / path for path in LEVELS_ABOVE))
     run_ngspice(core_deck(header, netlist, cells, fit.MID_CODE, vdd, "core.txt"), "core", folder)
     core_hz, earlier_hz = core_frequency(folder / "core.txt", CORE_TIME)
 
@@ -273,6 +258,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, fit.FitError) as error:
+    except (BenchError, LoopError, fit.FitError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
