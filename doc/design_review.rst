@@ -378,4 +378,9 @@ Findings on the drawn core
        to 42.7 mV below the replica against a 3 sigma offset of 5.5 mV (CI
        run of 6b93925 and make crossings on revision 1d63895). The damped
        wake-up ends in TIMEOUT at every corner and crossing.
-
+   * - 31
+     - The datasheet gave the device voltages as read from every 1.8 V
+       device, while the detector's followers exceed 1.95 V after READY.
+     - The datasheet and README name the devices read.
+     - no testbench reads the detector or comparator
+     - open

@@ -94,9 +94,12 @@ The startup testbench opens the cross-coupled gates of the extracted qvco
 behind probe sources and reads the pair's gm and the loaded tank at
 resonance from small-signal injections, so its rows judge the drawn core. The
 loop gain at ff stays below the project's target of 2 and is listed in
-`signoff/pending`, with two cases that no row judges: the bias cell's IBIAS
-switch beyond 1.95 V when the IBIAS pin is left open, and the bank's PMOS body
-reverse bias when every CODE bit falls in power-down.
+`signoff/pending`, with three cases that no row judges: the bias cell's IBIAS
+switch beyond 1.95 V when the IBIAS pin is left open, the bank's PMOS body
+reverse bias when every CODE bit falls in power-down, and the detector's source
+followers beyond 1.95 V from gate to source while the LO runs after READY. The
+device-voltage rows read qvco alone, and the detector's and comparator's
+devices are not judged.
 
 The output common mode, read from the quad testbench's waveforms of the same
 run (mean of each pair over its last 10 ns, every code), is 1.20 to 1.24 V at

@@ -115,7 +115,7 @@ The project's own rows, from the same run:
 | NMOS body forward bias in qvco, wake testbench | at most 0.3 V | 0.099 V | 0.146 V | 0.117 V | extracted |
 
 The device voltages are read at every saved instant from the terminals of
-every 1.8 V MOS device in the simulated netlist: running at code 0, with every
+every 1.8 V MOS device of qvco and the bias cell: running at code 0, with every
 bank switch off, and over the whole wake testbench (power-down, two wake-ups,
 the wake-up with IBIAS open and the one with the tanks damped). Printed beside
 them with no row, from the same runs:
@@ -127,6 +127,12 @@ them with no row, from the same runs:
 | PMOS body reverse bias in qvco, wake testbench | 1.95 V | 1.90 V | 1.78 V | 2.02 V, open |
 | Largest Vgs, Vgd or Vds in the bias cell, wake testbench | 1.95 V | 2.19 V, open | 2.09 V, open | 2.25 V, open |
 
+The detector's and comparator's devices are not judged. The detector's four
+source followers exceed 1.95 V from gate to source whenever the LO runs with
+DET_EN low, which is the state after READY, and the comparator's input pair
+exceeds it from drain to source for a moment at each strobe while the detector
+is on.
+
 The specification sets the PMOS bodies near 0.3 V below the supply, so the
 PMOS pairs run with 0.3 to 0.55 V of forward body bias, beyond the 0.1 V to
 which the kit's models are characterised (see the limits of the models). The
@@ -136,7 +142,8 @@ The bias cell's 2.19 to 2.25 V appear only with the IBIAS pin left open,
 which lets the pin float to about -0.4 V in power-down.
 
 The loop gain at ff stays below the project's target of 2. It, the PMOS body
-reverse bias and the bias cell's devices with IBIAS open are listed as open.
+reverse bias, the bias cell's devices with IBIAS open and the detector's
+followers are listed as open.
 The crossings of the specification's ranges are recorded in the project's
 crossings notes.
 
